@@ -1,0 +1,46 @@
+* filter under test with its code drivers, source resistance and load
+
+.func bit(w, k) = floor(w/2^k) - 2*floor(w/2^(k+1))
+
+* code drivers
+* Each bit comes from a CMOS inverter, so the unit enables see real levels and edges.
+.subckt codedrv in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends codedrv
+
+vc10 c10 0 {vdd*(1-bit(g1w,0))}
+vc11 c11 0 {vdd*(1-bit(g1w,1))}
+vc12 c12 0 {vdd*(1-bit(g1w,2))}
+vc13 c13 0 {vdd*(1-bit(g1w,3))}
+vc20 c20 0 {vdd*(1-bit(g2w,0))}
+vc21 c21 0 {vdd*(1-bit(g2w,1))}
+vc22 c22 0 {vdd*(1-bit(g2w,2))}
+vc23 c23 0 {vdd*(1-bit(g2w,3))}
+xd10 c10 g1b0 vdd 0 codedrv
+xd11 c11 g1b1 vdd 0 codedrv
+xd12 c12 g1b2 vdd 0 codedrv
+xd13 c13 g1b3 vdd 0 codedrv
+xd20 c20 g2b0 vdd 0 codedrv
+xd21 c21 g2b1 vdd 0 codedrv
+xd22 c22 g2b2 vdd 0 codedrv
+xd23 c23 g2b3 vdd 0 codedrv
+
+* filter
+vdd vdd 0 {vdd}
+xdut inp inn outp outn g1b0 g1b1 g1b2 g1b3 g2b0 g2b1 g2b2 g2b3 vcm vdd 0 biquad
+
+* 100 ohm differential source, the deck's vsp and vsn drive sp and sn about vcm
+rsp sp inp 50
+rsn sn inn 50
+
+* ADC load
+cl outp outn 0.5p
+
+* starting guesses near the operating point
+* Without them Newton fails on the four common-mode loops and ngspice falls back to a slow transient.
+.param cmguess={0.389+0.75*(vdd-1.2)}
+.nodeset v(xdut.ap)={cmguess} v(xdut.an)={cmguess} v(xdut.bp)={cmguess} v(xdut.bn)={cmguess}
+.nodeset v(xdut.xgin.cmc)={vdd-0.5} v(xdut.xgdamp.cmc)={vdd-0.5} v(xdut.xgint.cmc)={vdd-0.5} v(xdut.xgfb.cmc)={vdd-0.5}
+.nodeset v(xdut.vbp)={0.678+1.23*(vdd-1.2)} v(xdut.vbn)={0.323-0.33*(vdd-1.2)} v(vcm)={cmguess}
+.nodeset v(xdut.vbcn)={0.682-0.1*(vdd-1.2)} v(xdut.vbcp)={0.407+0.45*(vdd-1.2)}

@@ -1,0 +1,26 @@
+output offset with both words 0000
+
+.include cells/gm1.spice
+.include cells/gm2.spice
+.include cells/biquad.spice
+.include benches/filter.spice
+.param g1w=0 g2w=0
+.options method=gear reltol=1e-4
+vsp sp vcm 0
+vsn sn vcm 0
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* An operating point can settle in a wrong state without notice, so the offset comes from a transient.
+tran 0.1n 120n 0 0.1n
+let vd = v(outp) - v(outn)
+meas tran early avg vd from=60n to=90n
+meas tran late avg vd from=90n to=120n
+let drift = abs(late - early)*1e3
+echo "offset drift over the last 30 ns: $&drift mV"
+let offset = late*1e3
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,21 @@
+supply power with both words 1111
+
+.include cells/gm1.spice
+.include cells/gm2.spice
+.include cells/biquad.spice
+.include benches/filter.spice
+.param g1w=15 g2w=15
+.options method=gear reltol=1e-4
+vsp sp vcm 0
+vsn sn vcm 0
+.save i(vdd) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n 60n 0 0.1n
+meas tran current avg i(vdd) from=40n to=60n
+meas tran supply avg v(vdd) from=40n to=60n
+let power = -current*supply*1e3
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,38 @@
+ringdown after an input pulse at g1 word 1111, g2 word 0000
+
+.include cells/gm1.spice
+.include cells/gm2.spice
+.include cells/biquad.spice
+.include benches/filter.spice
+.param g1w=15 g2w=0 width=5n
+.options method=gear reltol=1e-4
+vsp sp vcm dc 0 ac 0.5 pulse(0 10m 10n 0.2n 0.2n {width} 1)
+vsn sn vcm dc 0 ac -0.5 pulse(0 -10m 10n 0.2n 0.2n {width} 1)
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* find f0 from the phase zero
+ac dec 40 10e6 300e6
+let phase = ph(v(outp) - v(outn))
+meas ac f0 when phase=0 fall=1
+let fmhz = f0/1e6
+echo "f0 $&fmhz MHz"
+set f0 = $&f0
+
+* pulse half a period wide, then 14 periods of ringing
+let width = 0.5/$f0
+alterparam width = $&width
+reset
+let stop = 10.4e-9 + $&width + 14/$f0
+set stop = $&stop
+let pulseend = 10.4e-9 + $&width
+set pulseend = $&pulseend
+tran 0.1n $stop 0 0.1n
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+wrdata wave.txt vd
+echo "$f0 $pulseend" > tone.txt
+.endc
+.end

@@ -1,0 +1,39 @@
+tuning range at g2 word 1000
+
+.include cells/gm1.spice
+.include cells/gm2.spice
+.include cells/biquad.spice
+.include benches/filter.spice
+.param g1w=0 g2w=8
+.options method=gear reltol=1e-4
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* find f0 at both ends of the g1 word
+foreach word 0 15
+  alterparam g1w = $word
+  reset
+  ac dec 40 5e6 400e6
+  let m = vm(outp, outn)
+  let slope = deriv(m)
+  meas ac fcoarse when slope=0 fall=1
+  let fa = fcoarse*0.94
+  let fb = fcoarse*1.06
+  ac lin 40 $&fa $&fb
+  let slope = deriv(vm(outp, outn))
+  meas ac f0 when slope=0 fall=1
+  let mhz = f0/1e6
+  if $word = 0
+    set lowest = $&mhz
+  else
+    set highest = $&mhz
+  end
+end
+echo "f0_lowest_mhz = $lowest"
+echo "f0_highest_mhz = $highest"
+.endc
+.end

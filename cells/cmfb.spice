@@ -1,0 +1,24 @@
+* common-mode feedback
+
+.subckt cmfb outp outn vcm cmc vbp vdd vss
+
+* tails, 5.5 uA each
+xmt1 ta vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmt2 tb vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* differential-difference pairs, outputs against vcm
+xma1 x outp ta vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xma2 y vcm ta vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmb1 x outn tb vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmb2 y vcm tb vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmy y y vss vss sg13_lv_nmos w=2u l=1u ng=1            ; keeps the vcm devices at the x side's Vds
+
+* bleed into the sense diode
+* Doubling the diode current halves the loop gain, so the CM loop crosses near 100 MHz.
+xmbl x vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmx x x vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* mirror, twice the sense current, into the transconductor's cmc diode
+xmm cmc x vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+.ends cmfb

@@ -1,0 +1,47 @@
+* gm1 transconductor, 4 fixed units and binary groups of 1, 2, 4 and 8
+
+.subckt gm1 inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss
+
+* fixed section
+xf1 inp inn outp outn vdd cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xf2 inp inn outp outn vdd cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xf3 inp inn outp outn vdd cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xf4 inp inn outp outn vdd cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+
+* bit 0, 1 unit
+xb0u1 inp inn outp outn b0 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+
+* bit 1, 2 units
+xb1u1 inp inn outp outn b1 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb1u2 inp inn outp outn b1 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+
+* bit 2, 4 units
+xb2u1 inp inn outp outn b2 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb2u2 inp inn outp outn b2 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb2u3 inp inn outp outn b2 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb2u4 inp inn outp outn b2 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+
+* bit 3, 8 units
+xb3u1 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u2 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u3 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u4 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u5 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u6 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u7 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+xb3u8 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
+
+* one CMFB for all 19 units
+xcm outp outn vcm cmc vbp vdd vss cmfb
+
+* cmc diode from the unit's own cmc device, so narrow-width effects track
+xmd cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8   ; eight gm1 unit cmc devices at 2.75 uA
+
+* estimated wire loads of the unit array
+xwo1 outp vss cparasitic c=20f
+xwo2 outn vss cparasitic c=20f
+xwi1 inp vss cparasitic c=10f
+xwi2 inn vss cparasitic c=10f
+xwc cmc vss cparasitic c=30f
+
+.ends gm1
