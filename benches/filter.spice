@@ -4,19 +4,24 @@
 
 * code drivers
 * Each bit comes from a CMOS inverter, so the unit enables see real levels and edges.
+* The words are g1w and g2w, and change to g1next and g2next at tswitch where a bench sets them.
 .subckt codedrv in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends codedrv
 
-vc10 c10 0 {vdd*(1-bit(g1w,0))}
-vc11 c11 0 {vdd*(1-bit(g1w,1))}
-vc12 c12 0 {vdd*(1-bit(g1w,2))}
-vc13 c13 0 {vdd*(1-bit(g1w,3))}
-vc20 c20 0 {vdd*(1-bit(g2w,0))}
-vc21 c21 0 {vdd*(1-bit(g2w,1))}
-vc22 c22 0 {vdd*(1-bit(g2w,2))}
-vc23 c23 0 {vdd*(1-bit(g2w,3))}
+.param g1next=-1 g2next=-1 tswitch=1
+.func level(w, k) = vdd*(1-bit(w, k))
+.func after1(k) = level(g1next < 0 ? g1w : g1next, k)
+.func after2(k) = level(g2next < 0 ? g2w : g2next, k)
+vc10 c10 0 pwl(0 {level(g1w,0)} {tswitch} {level(g1w,0)} {tswitch+100p} {after1(0)})
+vc11 c11 0 pwl(0 {level(g1w,1)} {tswitch} {level(g1w,1)} {tswitch+100p} {after1(1)})
+vc12 c12 0 pwl(0 {level(g1w,2)} {tswitch} {level(g1w,2)} {tswitch+100p} {after1(2)})
+vc13 c13 0 pwl(0 {level(g1w,3)} {tswitch} {level(g1w,3)} {tswitch+100p} {after1(3)})
+vc20 c20 0 pwl(0 {level(g2w,0)} {tswitch} {level(g2w,0)} {tswitch+100p} {after2(0)})
+vc21 c21 0 pwl(0 {level(g2w,1)} {tswitch} {level(g2w,1)} {tswitch+100p} {after2(1)})
+vc22 c22 0 pwl(0 {level(g2w,2)} {tswitch} {level(g2w,2)} {tswitch+100p} {after2(2)})
+vc23 c23 0 pwl(0 {level(g2w,3)} {tswitch} {level(g2w,3)} {tswitch+100p} {after2(3)})
 xd10 c10 g1b0 vdd 0 codedrv
 xd11 c11 g1b1 vdd 0 codedrv
 xd12 c12 g1b2 vdd 0 codedrv
@@ -44,3 +49,4 @@ cl outp outn 0.5p
 .nodeset v(xdut.xgin.cmc)={vdd-0.5} v(xdut.xgdamp.cmc)={vdd-0.5} v(xdut.xgint.cmc)={vdd-0.5} v(xdut.xgfb.cmc)={vdd-0.5}
 .nodeset v(xdut.vbp)={0.678+1.23*(vdd-1.2)} v(xdut.vbn)={0.323-0.33*(vdd-1.2)} v(vcm)={cmguess}
 .nodeset v(xdut.vbcn)={0.682-0.1*(vdd-1.2)} v(xdut.vbcp)={0.407+0.45*(vdd-1.2)}
+.nodeset v(xdut.xbias.ngate)=0.42 v(xdut.xbias.pgate)={vdd-0.452}

@@ -17,13 +17,7 @@ set num_threads=1
 foreach word 0 15
   alterparam g1w = $word
   reset
-  ac dec 40 5e6 400e6
-  let m = vm(outp, outn)
-  let slope = deriv(m)
-  meas ac fcoarse when slope=0 fall=1
-  let fa = fcoarse*0.94
-  let fb = fcoarse*1.06
-  ac lin 40 $&fa $&fb
+  ac dec 100 8e6 200e6
   let slope = deriv(vm(outp, outn))
   meas ac f0 when slope=0 fall=1
   let mhz = f0/1e6

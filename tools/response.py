@@ -20,7 +20,7 @@ foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   ac dec 100 5e6 300e6
   let gain = db(vm(outp, outn))
-  wrdata word$word.txt gain
+  wrdata response_$word gain
   echo "word $word done"
 end
 .endc
@@ -41,7 +41,7 @@ def main():
     # collect the sweeps
     curves = []
     for word in range(16):
-        data = np.loadtxt(os.path.join(folder, f"word{word}.txt"))
+        data = np.loadtxt(os.path.join(folder, f"response_{word}"))
         curves.append(data[:, :2])
     table = os.path.join(folder, "response.csv")
     with open(table, "w", newline="") as handle:
