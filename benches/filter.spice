@@ -44,9 +44,36 @@ cl outp outn 0.5p
 
 * starting guesses near the operating point
 * Without them Newton fails on the four common-mode loops and ngspice falls back to a slow transient.
-.param cmguess={0.389+0.75*(vdd-1.2)}
-.nodeset v(xdut.ap)={cmguess} v(xdut.an)={cmguess} v(xdut.bp)={cmguess} v(xdut.bn)={cmguess}
-.nodeset v(xdut.xgin.cmc)={vdd-0.5} v(xdut.xgdamp.cmc)={vdd-0.5} v(xdut.xgint.cmc)={vdd-0.5} v(xdut.xgfb.cmc)={vdd-0.5}
-.nodeset v(xdut.vbp)={0.678+1.23*(vdd-1.2)} v(xdut.vbn)={0.323-0.33*(vdd-1.2)} v(vcm)={cmguess}
-.nodeset v(xdut.vbcn)={0.682-0.1*(vdd-1.2)} v(xdut.vbcp)={0.407+0.45*(vdd-1.2)}
-.nodeset v(xdut.xbias.ngate)=0.42 v(xdut.xbias.pgate)={vdd-0.452}
+* A bench that runs many operating points can set these from its first one with alterparam.
+.param guess_a={0.389+0.75*(vdd-1.2)} guess_b={0.381+0.75*(vdd-1.2)} guess_vcm={0.389+0.75*(vdd-1.2)}
+.param guess_cmc={vdd-0.5} guess_vbp={0.678+1.23*(vdd-1.2)} guess_vbn={0.323-0.33*(vdd-1.2)}
+.param guess_vbcn={0.682-0.1*(vdd-1.2)} guess_vbcp={0.407+0.45*(vdd-1.2)}
+.param guess_ngate=0.42 guess_pgate={vdd-0.452} guess_tail1=0.86 guess_tail2=0.86
+.nodeset v(xdut.ap)={guess_a} v(xdut.an)={guess_a} v(xdut.bp)={guess_b} v(xdut.bn)={guess_b} v(vcm)={guess_vcm}
+.nodeset v(xdut.xgin.cmc)={guess_cmc} v(xdut.xgdamp.cmc)={guess_cmc} v(xdut.xgint.cmc)={guess_cmc} v(xdut.xgfb.cmc)={guess_cmc}
+.nodeset v(xdut.vbp)={guess_vbp} v(xdut.vbn)={guess_vbn} v(xdut.vbcn)={guess_vbcn} v(xdut.vbcp)={guess_vbcp}
+.nodeset v(xdut.xbias.ngate)={guess_ngate} v(xdut.xbias.pgate)={guess_pgate}
+
+* unit tails
+.nodeset v(xdut.xgin.xf1.t)={guess_tail2} v(xdut.xgin.xf2.t)={guess_tail2} v(xdut.xgin.xf3.t)={guess_tail2} v(xdut.xgin.xf4.t)={guess_tail2} v(xdut.xgin.xb0u1.t)={guess_tail2}
+.nodeset v(xdut.xgin.xb1u1.t)={guess_tail2} v(xdut.xgin.xb1u2.t)={guess_tail2} v(xdut.xgin.xb2u1.t)={guess_tail2} v(xdut.xgin.xb2u2.t)={guess_tail2} v(xdut.xgin.xb2u3.t)={guess_tail2}
+.nodeset v(xdut.xgin.xb2u4.t)={guess_tail2} v(xdut.xgin.xb3u1.t)={guess_tail2} v(xdut.xgin.xb3u2.t)={guess_tail2} v(xdut.xgin.xb3u3.t)={guess_tail2} v(xdut.xgin.xb3u4.t)={guess_tail2}
+.nodeset v(xdut.xgin.xb3u5.t)={guess_tail2} v(xdut.xgin.xb3u6.t)={guess_tail2} v(xdut.xgin.xb3u7.t)={guess_tail2} v(xdut.xgin.xb3u8.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xf1.t)={guess_tail2} v(xdut.xgdamp.xf2.t)={guess_tail2} v(xdut.xgdamp.xf3.t)={guess_tail2} v(xdut.xgdamp.xf4.t)={guess_tail2} v(xdut.xgdamp.xb0u1.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xb1u1.t)={guess_tail2} v(xdut.xgdamp.xb1u2.t)={guess_tail2} v(xdut.xgdamp.xb2u1.t)={guess_tail2} v(xdut.xgdamp.xb2u2.t)={guess_tail2} v(xdut.xgdamp.xb2u3.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xb2u4.t)={guess_tail2} v(xdut.xgdamp.xb3u1.t)={guess_tail2} v(xdut.xgdamp.xb3u2.t)={guess_tail2} v(xdut.xgdamp.xb3u3.t)={guess_tail2} v(xdut.xgdamp.xb3u4.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xb3u5.t)={guess_tail2} v(xdut.xgdamp.xb3u6.t)={guess_tail2} v(xdut.xgdamp.xb3u7.t)={guess_tail2} v(xdut.xgdamp.xb3u8.t)={guess_tail2}
+.nodeset v(xdut.xgint.xf1.t1)={guess_tail1} v(xdut.xgint.xf1.t2)={guess_tail1} v(xdut.xgint.xf2.t1)={guess_tail1} v(xdut.xgint.xf2.t2)={guess_tail1} v(xdut.xgint.xf3.t1)={guess_tail1} v(xdut.xgint.xf3.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xf4.t1)={guess_tail1} v(xdut.xgint.xf4.t2)={guess_tail1} v(xdut.xgint.xb0u1.t1)={guess_tail1} v(xdut.xgint.xb0u1.t2)={guess_tail1} v(xdut.xgint.xb1u1.t1)={guess_tail1} v(xdut.xgint.xb1u1.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xb1u2.t1)={guess_tail1} v(xdut.xgint.xb1u2.t2)={guess_tail1} v(xdut.xgint.xb2u1.t1)={guess_tail1} v(xdut.xgint.xb2u1.t2)={guess_tail1} v(xdut.xgint.xb2u2.t1)={guess_tail1} v(xdut.xgint.xb2u2.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xb2u3.t1)={guess_tail1} v(xdut.xgint.xb2u3.t2)={guess_tail1} v(xdut.xgint.xb2u4.t1)={guess_tail1} v(xdut.xgint.xb2u4.t2)={guess_tail1} v(xdut.xgint.xb3u1.t1)={guess_tail1} v(xdut.xgint.xb3u1.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xb3u2.t1)={guess_tail1} v(xdut.xgint.xb3u2.t2)={guess_tail1} v(xdut.xgint.xb3u3.t1)={guess_tail1} v(xdut.xgint.xb3u3.t2)={guess_tail1} v(xdut.xgint.xb3u4.t1)={guess_tail1} v(xdut.xgint.xb3u4.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xb3u5.t1)={guess_tail1} v(xdut.xgint.xb3u5.t2)={guess_tail1} v(xdut.xgint.xb3u6.t1)={guess_tail1} v(xdut.xgint.xb3u6.t2)={guess_tail1} v(xdut.xgint.xb3u7.t1)={guess_tail1} v(xdut.xgint.xb3u7.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xb3u8.t1)={guess_tail1} v(xdut.xgint.xb3u8.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xf1.t1)={guess_tail1} v(xdut.xgfb.xf1.t2)={guess_tail1} v(xdut.xgfb.xf2.t1)={guess_tail1} v(xdut.xgfb.xf2.t2)={guess_tail1} v(xdut.xgfb.xf3.t1)={guess_tail1} v(xdut.xgfb.xf3.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xf4.t1)={guess_tail1} v(xdut.xgfb.xf4.t2)={guess_tail1} v(xdut.xgfb.xb0u1.t1)={guess_tail1} v(xdut.xgfb.xb0u1.t2)={guess_tail1} v(xdut.xgfb.xb1u1.t1)={guess_tail1} v(xdut.xgfb.xb1u1.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xb1u2.t1)={guess_tail1} v(xdut.xgfb.xb1u2.t2)={guess_tail1} v(xdut.xgfb.xb2u1.t1)={guess_tail1} v(xdut.xgfb.xb2u1.t2)={guess_tail1} v(xdut.xgfb.xb2u2.t1)={guess_tail1} v(xdut.xgfb.xb2u2.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xb2u3.t1)={guess_tail1} v(xdut.xgfb.xb2u3.t2)={guess_tail1} v(xdut.xgfb.xb2u4.t1)={guess_tail1} v(xdut.xgfb.xb2u4.t2)={guess_tail1} v(xdut.xgfb.xb3u1.t1)={guess_tail1} v(xdut.xgfb.xb3u1.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xb3u2.t1)={guess_tail1} v(xdut.xgfb.xb3u2.t2)={guess_tail1} v(xdut.xgfb.xb3u3.t1)={guess_tail1} v(xdut.xgfb.xb3u3.t2)={guess_tail1} v(xdut.xgfb.xb3u4.t1)={guess_tail1} v(xdut.xgfb.xb3u4.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xb3u5.t1)={guess_tail1} v(xdut.xgfb.xb3u5.t2)={guess_tail1} v(xdut.xgfb.xb3u6.t1)={guess_tail1} v(xdut.xgfb.xb3u6.t2)={guess_tail1} v(xdut.xgfb.xb3u7.t1)={guess_tail1} v(xdut.xgfb.xb3u7.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xb3u8.t1)={guess_tail1} v(xdut.xgfb.xb3u8.t2)={guess_tail1}

@@ -15,7 +15,7 @@ xgfb bn bp ap an g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
 
 * C1 across node A, halves with opposite bottom plates
 * The series rppd adds a lead that grows with frequency like the folding-node lag, and cancels it.
-xc1a ap r1a cap_cmim w=14.9u l=14.9u                    ; 0.33 pF, C1 1.5 pF with the node parasitics
+xc1a ap r1a cap_cmim w=14.9u l=14.9u                    ; 0.33 pF, C1 about 1.5 pF with the node parasitics
 xr1a r1a an vss rppd w=2u l=11u b=0                     ; 1.4 kohm, sets the lead
 xc1b an r1b cap_cmim w=14.9u l=14.9u
 xr1b r1b ap vss rppd w=2u l=11u b=0

@@ -14,7 +14,7 @@ xmb2 y vcm tb vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmy y y vss vss sg13_lv_nmos w=2u l=1u ng=1            ; keeps the vcm devices at the x side's Vds
 
 * bleed into the sense diode
-* Doubling the diode current halves the loop gain, so the CM loop crosses near 100 MHz.
+* Doubling the diode current halves the loop gain.
 xmbl x vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xmx x x vss vss sg13_lv_nmos w=2u l=1u ng=1
 

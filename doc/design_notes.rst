@@ -15,8 +15,15 @@ tens of millivolts for such an error. The fix is in the bias generator. vbn
 comes from a replica of two g1 half circuits with their pairs on vcm and the
 sink drain at the folding-node voltage, so the sink copies twice the real tail
 current at the real drain voltages (ratio 2.00 to 2.02 over the corners). Node
-A and node B now sit within 1 to 20 mV of vcm. The CMFB carries a bleed
-current into its sense diode, which halves its gain.
+A and node B now sit within 1 to 8 mV of vcm at typical. The CMFB carries a
+bleed current into its sense diode, which halves its gain.
+
+The cmfb bench shows the cost of that low gain. The loops cross at 9 to 21 MHz
+with 101 to 121 degrees of margin, and their DC loop gain is only 16 to 20 dB,
+so nodes A and B sit 20 mV and 32 mV below vcm at slow. Scaling the measured
+loop by a flat factor of 2 would still leave 81 degrees, so the next revision
+should raise the gain, for example with a larger cmc share of the unit loads.
+Node B, with a single CMFB, is the weakest loop at every corner.
 
 Narrow cmc devices in the g2 unit
 ---------------------------------
@@ -90,3 +97,15 @@ near the operating point of nodes A and B, the cmc lines and the bias lines.
 The operating point then converges in 5 to 25 s. The start-up speed-up paths
 of the bias generator make convergence harder, and are kept because they
 halve the start-up time at slow.
+
+Common-mode kick at a code change
+---------------------------------
+
+The retune run (``make retune``, record in runs/retune_tt.txt) changes both
+words from 0111 to 1000 under a 50 MHz tone. Nodes A and B dip by 83 mV and
+85 mV and settle within 5 mV in about 30 ns. The parking switches hold the
+idle pair's sources at ground, so a unit that turns on must first charge its
+pair sources from 0 to about 0.85 V from its own tail, and the folding nodes
+lose that current meanwhile. Parking the idle sources near their operating
+voltage, or steering the tail into the dummy pair without grounding it, would
+remove most of the kick. No row of the specification bounds the excursion yet.

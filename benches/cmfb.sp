@@ -1,0 +1,328 @@
+CMFB loop phase margin over all codes
+
+* Direct Newton from the guesses further down can take more than the default 100 iterations.
+.options klu itl1=200
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+
+* code bits, each 0 or 1 times vdd
+eg1b0 g1b0 0 vdd 0 0
+eg1b1 g1b1 0 vdd 0 0
+eg1b2 g1b2 0 vdd 0 0
+eg1b3 g1b3 0 vdd 0 0
+eg2b0 g2b0 0 vdd 0 0
+eg2b1 g2b1 0 vdd 0 0
+eg2b2 g2b2 0 vdd 0 0
+eg2b3 g2b3 0 vdd 0 0
+
+* input held at vcm through the 100 ohm source
+vsp sp vcm 0
+vsn sn vcm 0
+rsp sp inp 50
+rsn sn inn 50
+
+* common-mode injection
+* The CMFB inputs sit on sense nodes, one pair for node A and one for node B.
+* One source drives both sides of a pair, so the injection is purely common mode.
+vinja inja 0 dc 0 ac 0
+einjap sap ap inja 0 1
+einjan san an inja 0 1
+vinjb injb 0 dc 0 ac 0
+einjbp sbp bp injb 0 1
+einjbn sbn bn injb 0 1
+
+* GM_IN, g2 word, input onto node A
+xinf1 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinf2 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinf3 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinf4 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb0u1 inp inn ap an g2b0 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb1u1 inp inn ap an g2b1 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb1u2 inp inn ap an g2b1 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb2u1 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb2u2 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb2u3 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb2u4 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u1 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u2 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u3 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u4 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u5 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u6 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u7 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xinb3u8 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+xincm sap san vcm cmcin vbp vdd 0 cmfb
+xinmd cmcin cmcin vdd vdd sg13_lv_pmos w=8u l=0.25u ng=32
+xinwo1 ap 0 cparasitic c=20f
+xinwo2 an 0 cparasitic c=20f
+xinwi1 inp 0 cparasitic c=10f
+xinwi2 inn 0 cparasitic c=10f
+xinwc cmcin 0 cparasitic c=30f
+
+* GM_DAMP, g2 word, node A onto itself
+xdampf1 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampf2 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampf3 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampf4 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb0u1 an ap ap an g2b0 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb1u1 an ap ap an g2b1 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb1u2 an ap ap an g2b1 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb2u1 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb2u2 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb2u3 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb2u4 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u1 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u2 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u3 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u4 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u5 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u6 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u7 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampb3u8 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdampcm sap san vcm cmcdamp vbp vdd 0 cmfb
+xdampmd cmcdamp cmcdamp vdd vdd sg13_lv_pmos w=8u l=0.25u ng=32
+xdampwo1 ap 0 cparasitic c=20f
+xdampwo2 an 0 cparasitic c=20f
+xdampwi1 an 0 cparasitic c=10f
+xdampwi2 ap 0 cparasitic c=10f
+xdampwc cmcdamp 0 cparasitic c=30f
+
+* GM_INT, g1 word, node A onto node B
+xintf1 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintf2 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintf3 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintf4 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb0u1 ap an bp bn g1b0 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb1u1 ap an bp bn g1b1 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb1u2 ap an bp bn g1b1 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb2u1 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb2u2 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb2u3 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb2u4 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u1 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u2 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u3 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u4 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u5 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u6 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u7 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintb3u8 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xintcm sbp sbn vcm cmcint vbp vdd 0 cmfb
+xintmd cmcint cmcint vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8
+xintwo1 bp 0 cparasitic c=20f
+xintwo2 bn 0 cparasitic c=20f
+xintwi1 ap 0 cparasitic c=10f
+xintwi2 an 0 cparasitic c=10f
+xintwc cmcint 0 cparasitic c=30f
+
+* GM_FB, g1 word, node B back onto node A
+xfbf1 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbf2 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbf3 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbf4 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb0u1 bn bp ap an g1b0 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb1u1 bn bp ap an g1b1 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb1u2 bn bp ap an g1b1 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb2u1 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb2u2 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb2u3 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb2u4 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u1 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u2 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u3 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u4 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u5 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u6 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u7 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbb3u8 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfbcm sap san vcm cmcfb vbp vdd 0 cmfb
+xfbmd cmcfb cmcfb vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8
+xfbwo1 ap 0 cparasitic c=20f
+xfbwo2 an 0 cparasitic c=20f
+xfbwi1 bn 0 cparasitic c=10f
+xfbwi2 bp 0 cparasitic c=10f
+xfbwc cmcfb 0 cparasitic c=30f
+
+* C1 across node A, halves with opposite bottom plates
+xc1a ap r1a cap_cmim w=14.9u l=14.9u
+xr1a r1a an 0 rppd w=2u l=11u b=0
+xc1b an r1b cap_cmim w=14.9u l=14.9u
+xr1b r1b ap 0 rppd w=2u l=11u b=0
+
+* C2 across node B
+xc2a bp r2a cap_cmim w=14.9u l=14.9u
+xr2a r2a bn 0 rppd w=2u l=11u b=0
+xc2b bn r2b cap_cmim w=14.9u l=14.9u
+xr2b r2b bp 0 rppd w=2u l=11u b=0
+
+* buffer and ADC load on node A
+xbuf ap an outp outn vbp vdd 0 buffer
+cl outp outn 0.5p
+
+* wire loads between the blocks
+xwa1 ap 0 cparasitic c=30f
+xwa2 an 0 cparasitic c=30f
+xwb1 bp 0 cparasitic c=20f
+xwb2 bn 0 cparasitic c=20f
+
+* operating point guesses, typical values until the first operating point replaces them
+* The unit tails are set as well, because without them Newton fails at the slow and fast corners
+* and each operating point falls back to gmin stepping (about 10 s).
+.param nodea=0.39 nodeb=0.38 common=0.39 controlgm2=0.69 controlgm1=0.69
+.param pbias=0.68 nbias=0.32 ncascode=0.68 pcascode=0.41 tailgm2=0.97 tailgm1=0.89
+.nodeset v(ap)={nodea} v(an)={nodea} v(sap)={nodea} v(san)={nodea}
+.nodeset v(bp)={nodeb} v(bn)={nodeb} v(sbp)={nodeb} v(sbn)={nodeb}
+.nodeset v(vcm)={common} v(inp)={common} v(inn)={common}
+.nodeset v(cmcin)={controlgm2} v(cmcdamp)={controlgm2} v(cmcint)={controlgm1} v(cmcfb)={controlgm1}
+.nodeset v(vbp)={pbias} v(vbn)={nbias} v(vbcn)={ncascode} v(vbcp)={pcascode}
+.nodeset v(xinf1.t)={tailgm2} v(xinf2.t)={tailgm2} v(xinf3.t)={tailgm2} v(xinf4.t)={tailgm2} v(xinb0u1.t)={tailgm2} v(xinb1u1.t)={tailgm2}
++ v(xinb1u2.t)={tailgm2} v(xinb2u1.t)={tailgm2} v(xinb2u2.t)={tailgm2} v(xinb2u3.t)={tailgm2} v(xinb2u4.t)={tailgm2} v(xinb3u1.t)={tailgm2}
++ v(xinb3u2.t)={tailgm2} v(xinb3u3.t)={tailgm2} v(xinb3u4.t)={tailgm2} v(xinb3u5.t)={tailgm2} v(xinb3u6.t)={tailgm2} v(xinb3u7.t)={tailgm2}
++ v(xinb3u8.t)={tailgm2}
+.nodeset v(xdampf1.t)={tailgm2} v(xdampf2.t)={tailgm2} v(xdampf3.t)={tailgm2} v(xdampf4.t)={tailgm2} v(xdampb0u1.t)={tailgm2} v(xdampb1u1.t)={tailgm2}
++ v(xdampb1u2.t)={tailgm2} v(xdampb2u1.t)={tailgm2} v(xdampb2u2.t)={tailgm2} v(xdampb2u3.t)={tailgm2} v(xdampb2u4.t)={tailgm2} v(xdampb3u1.t)={tailgm2}
++ v(xdampb3u2.t)={tailgm2} v(xdampb3u3.t)={tailgm2} v(xdampb3u4.t)={tailgm2} v(xdampb3u5.t)={tailgm2} v(xdampb3u6.t)={tailgm2} v(xdampb3u7.t)={tailgm2}
++ v(xdampb3u8.t)={tailgm2}
+.nodeset v(xintf1.t1)={tailgm1} v(xintf1.t2)={tailgm1} v(xintf2.t1)={tailgm1} v(xintf2.t2)={tailgm1} v(xintf3.t1)={tailgm1} v(xintf3.t2)={tailgm1}
++ v(xintf4.t1)={tailgm1} v(xintf4.t2)={tailgm1} v(xintb0u1.t1)={tailgm1} v(xintb0u1.t2)={tailgm1} v(xintb1u1.t1)={tailgm1} v(xintb1u1.t2)={tailgm1}
++ v(xintb1u2.t1)={tailgm1} v(xintb1u2.t2)={tailgm1} v(xintb2u1.t1)={tailgm1} v(xintb2u1.t2)={tailgm1} v(xintb2u2.t1)={tailgm1} v(xintb2u2.t2)={tailgm1}
++ v(xintb2u3.t1)={tailgm1} v(xintb2u3.t2)={tailgm1} v(xintb2u4.t1)={tailgm1} v(xintb2u4.t2)={tailgm1} v(xintb3u1.t1)={tailgm1} v(xintb3u1.t2)={tailgm1}
++ v(xintb3u2.t1)={tailgm1} v(xintb3u2.t2)={tailgm1} v(xintb3u3.t1)={tailgm1} v(xintb3u3.t2)={tailgm1} v(xintb3u4.t1)={tailgm1} v(xintb3u4.t2)={tailgm1}
++ v(xintb3u5.t1)={tailgm1} v(xintb3u5.t2)={tailgm1} v(xintb3u6.t1)={tailgm1} v(xintb3u6.t2)={tailgm1} v(xintb3u7.t1)={tailgm1} v(xintb3u7.t2)={tailgm1}
++ v(xintb3u8.t1)={tailgm1} v(xintb3u8.t2)={tailgm1}
+.nodeset v(xfbf1.t1)={tailgm1} v(xfbf1.t2)={tailgm1} v(xfbf2.t1)={tailgm1} v(xfbf2.t2)={tailgm1} v(xfbf3.t1)={tailgm1} v(xfbf3.t2)={tailgm1}
++ v(xfbf4.t1)={tailgm1} v(xfbf4.t2)={tailgm1} v(xfbb0u1.t1)={tailgm1} v(xfbb0u1.t2)={tailgm1} v(xfbb1u1.t1)={tailgm1} v(xfbb1u1.t2)={tailgm1}
++ v(xfbb1u2.t1)={tailgm1} v(xfbb1u2.t2)={tailgm1} v(xfbb2u1.t1)={tailgm1} v(xfbb2u1.t2)={tailgm1} v(xfbb2u2.t1)={tailgm1} v(xfbb2u2.t2)={tailgm1}
++ v(xfbb2u3.t1)={tailgm1} v(xfbb2u3.t2)={tailgm1} v(xfbb2u4.t1)={tailgm1} v(xfbb2u4.t2)={tailgm1} v(xfbb3u1.t1)={tailgm1} v(xfbb3u1.t2)={tailgm1}
++ v(xfbb3u2.t1)={tailgm1} v(xfbb3u2.t2)={tailgm1} v(xfbb3u3.t1)={tailgm1} v(xfbb3u3.t2)={tailgm1} v(xfbb3u4.t1)={tailgm1} v(xfbb3u4.t2)={tailgm1}
++ v(xfbb3u5.t1)={tailgm1} v(xfbb3u5.t2)={tailgm1} v(xfbb3u6.t1)={tailgm1} v(xfbb3u6.t2)={tailgm1} v(xfbb3u7.t1)={tailgm1} v(xfbb3u7.t2)={tailgm1}
++ v(xfbb3u8.t1)={tailgm1} v(xfbb3u8.t2)={tailgm1}
+
+.save v(ap) v(an) v(sap) v(san) v(bp) v(bn) v(sbp) v(sbn)
+.save v(vcm) v(cmcin) v(cmcint) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xinf1.t) v(xintf1.t1)
+
+.control
+set num_threads=1
+
+* settle the all-zero code, and seed later operating points from it
+op
+let guess = v(ap)
+alterparam nodea = $&guess
+let guess = v(bp)
+alterparam nodeb = $&guess
+let guess = v(vcm)
+alterparam common = $&guess
+let guess = v(cmcin)
+alterparam controlgm2 = $&guess
+let guess = v(cmcint)
+alterparam controlgm1 = $&guess
+let guess = v(vbp)
+alterparam pbias = $&guess
+let guess = v(vbn)
+alterparam nbias = $&guess
+let guess = v(vbcn)
+alterparam ncascode = $&guess
+let guess = v(vbcp)
+alterparam pcascode = $&guess
+let guess = v(xinf1.t)
+alterparam tailgm2 = $&guess
+let guess = v(xintf1.t1)
+alterparam tailgm1 = $&guess
+reset
+
+set least = 1000
+set failures = 0
+
+* g1 words at g2 0000 and 1111, then g2 words at g1 0000 and 1111
+foreach sweep 1 2
+  if $sweep = 1
+    set words = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  else
+    set words = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
+  end
+  foreach other 0 15
+    foreach word $words
+
+      * set the code
+      if $sweep = 1
+        let g1 = $word
+        let g2 = $other
+      else
+        let g1 = $other
+        let g2 = $word
+      end
+      set g1bits = ""
+      set g2bits = ""
+      foreach k 3 2 1 0
+        let bit = floor(g1/2^$k) - 2*floor(g1/2^($k+1))
+        alter eg1b$k gain = $&bit
+        set g1bits = "$g1bits$&bit"
+        let bit = floor(g2/2^$k) - 2*floor(g2/2^($k+1))
+        alter eg2b$k gain = $&bit
+        set g2bits = "$g2bits$&bit"
+      end
+
+      foreach node 1 2
+        * inject at one node, the other loop stays closed
+        if $node = 1
+          setcs name = A
+          alter vinja acmag = 1
+          alter vinjb acmag = 0
+        else
+          setcs name = B
+          alter vinja acmag = 0
+          alter vinjb acmag = 1
+        end
+        ac dec 10 1k 10g
+        if $node = 1
+          let loop = -(v(ap) + v(an))/(v(sap) + v(san))
+        else
+          let loop = -(v(bp) + v(bn))/(v(sbp) + v(sbn))
+        end
+
+        * find unity gain and the phase there
+        * The loop gain is minus the real node over its sense node, both common mode. Its phase is
+        * unwrapped from 1 kHz, where negative feedback puts it near 0.
+        let gain = db(loop)
+        let phase = 180/pi*cph(loop)
+        let top = length(gain) - 1
+        let crossing = 0
+        let lastcrossing = 0
+        meas ac crossing when gain=0 fall=1
+        meas ac lastcrossing when gain=0 fall=last
+        if crossing > 0 & abs(phase[0]) < 45 & gain[top] < 0
+          meas ac firstlag find phase at=$&crossing
+          meas ac lastlag find phase at=$&lastcrossing
+          let margin = 180 + firstlag
+          if lastlag < firstlag
+            let margin = 180 + lastlag
+          end
+          let shown = floor(margin*10 + 0.5)/10
+          let megahertz = floor(crossing/1e5 + 0.5)/10
+          echo "node $name g1 $g1bits g2 $g2bits: $&shown deg, crossover $&megahertz MHz"
+          if margin < $least
+            set least = $&margin
+            setcs worst = "node $name, g1 $g1bits, g2 $g2bits, crossover $&megahertz MHz"
+          end
+        else
+          echo "node $name g1 $g1bits g2 $g2bits: no clean unity-gain crossing"
+          let count = $failures + 1
+          set failures = $&count
+        end
+      end
+    end
+  end
+end
+
+* report the least margin
+if $failures = 0
+  echo "least margin at $worst"
+  echo "phase_margin_deg = $least"
+else
+  echo "no figure, loops without a clean unity-gain crossing: $failures"
+end
+.endc
+
+.end

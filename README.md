@@ -40,7 +40,8 @@ pair. The input is DC coupled, and vcm is an output for the stage ahead.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results begin -->
+<!-- results end -->
 
 ## Getting started
 
