@@ -15,7 +15,7 @@ vsn sn vcm dc 0 ac -0.5
 set num_threads=1
 
 * take the starting guesses of every later operating point from the first
-* Each of the 16 operating points would otherwise start from the fixed guesses and may need gmin stepping.
+* Every later operating point would otherwise start from the fixed guesses and may need gmin stepping.
 op
 let guess_a = v(xdut.ap)
 alterparam guess_a = $&guess_a

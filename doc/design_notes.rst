@@ -59,8 +59,11 @@ drains, the neutralizing MIM and the cascode source) against a cascode gm of
 budget is not met. The series rppd of C1 and C2 was raised from 340 ohm to
 1.4 kohm so that its lead cancels the lag at typical. The integrator excess
 phase narrowed the bandwidth from 11 to 2.3 MHz at g1 1111 before the change.
-How the residual spreads over corners is still to be shown by the bandwidth
-and ringdown benches at slow and fast.
+At fast the residual lag is larger. The ringdown bench gives a decay ratio of
+0.75 at g1 1111, g2 0000 (0.35 at typical and 0.25 at slow), which misses the
+loop_stability row. More lead would widen every bandwidth and push the
+narrowest bandwidth at fast (6.9 MHz) past 8 MHz, so the folding node and the
+unit output conductance must improve before the lead is raised.
 
 Unit output conductance
 -----------------------
