@@ -93,13 +93,17 @@ Operating point convergence
 ---------------------------
 
 The operating point of the whole filter failed gmin and source stepping and
-fell back to a transient operating point of 60 to 100 s in every analysis.
-The idle pair of each unit left its sources floating. Parking switches now
-pull the idle pair's sources to ground, and the benches set starting guesses
-near the operating point of nodes A and B, the cmc lines and the bias lines.
-The operating point then converges in 5 to 25 s. The start-up speed-up paths
-of the bias generator make convergence harder, and are kept because they
-halve the start-up time at slow.
+fell back to a transient operating point of 60 to 100 s in every analysis, and
+some mismatch samples failed outright. The idle pair of each unit left its
+sources floating, so parking switches now pull the idle pair's sources to
+ground. The benches set starting guesses (.nodeset) on nodes A and B, the cmc
+lines, the bias lines, the beta multiplier and every unit tail, and a bench
+that needs several operating points takes those guesses from its first one
+(alterparam, then reset). Later operating points then converge in a few
+Newton iterations, and the whole sign-off run went from 31 to about 12
+minutes on 8 cores. The start-up speed-up paths of the bias generator make
+convergence harder, and are kept because they halve the start-up time at
+slow.
 
 Common-mode kick at a code change
 ---------------------------------
