@@ -16,15 +16,15 @@ xgfb bn bp ap an g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
 * C1 across node A, halves with opposite bottom plates
 * The series rppd adds a lead that grows with frequency like the folding-node lag, and cancels it.
 xc1a ap r1a cap_cmim w=14.9u l=14.9u                    ; 0.33 pF, C1 about 1.5 pF with the node parasitics
-xr1a r1a an vss rppd w=2u l=11u b=0                     ; 1.4 kohm, sets the lead
+xr1a r1a an vss rppd w=2u l=12.5u b=0                   ; 1.6 kohm, sets the lead
 xc1b an r1b cap_cmim w=14.9u l=14.9u
-xr1b r1b ap vss rppd w=2u l=11u b=0
+xr1b r1b ap vss rppd w=2u l=12.5u b=0
 
 * C2 across node B, equal to C1
 xc2a bp r2a cap_cmim w=14.9u l=14.9u
-xr2a r2a bn vss rppd w=2u l=11u b=0
+xr2a r2a bn vss rppd w=2u l=12.5u b=0
 xc2b bn r2b cap_cmim w=14.9u l=14.9u
-xr2b r2b bp vss rppd w=2u l=11u b=0
+xr2b r2b bp vss rppd w=2u l=12.5u b=0
 
 * output buffer on node A
 xbuf ap an outp outn vbp vdd vss buffer

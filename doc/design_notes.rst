@@ -59,11 +59,13 @@ drains, the neutralizing MIM and the cascode source) against a cascode gm of
 budget is not met. The series rppd of C1 and C2 was raised from 340 ohm to
 1.4 kohm so that its lead cancels the lag at typical. The integrator excess
 phase narrowed the bandwidth from 11 to 2.3 MHz at g1 1111 before the change.
-At fast the residual lag is larger. The ringdown bench gives a decay ratio of
-0.75 at g1 1111, g2 0000 (0.35 at typical and 0.25 at slow), which misses the
-loop_stability row. More lead would widen every bandwidth and push the
-narrowest bandwidth at fast (6.9 MHz) past 8 MHz, so the folding node and the
-unit output conductance must improve before the lead is raised.
+At fast the residual lag is larger. With 1.4 kohm the ringdown bench gave a
+decay ratio of 0.75 at g1 1111, g2 0000 at fast (0.35 at typical and 0.25 at
+slow), which missed the loop_stability row. The resistor is now 1.6 kohm,
+which gives 0.44 at fast, and the narrowest bandwidth at fast grows from 6.9
+to 7.7 MHz against its 8 MHz row. At 1.8 kohm the decay ratio at fast was
+0.26 but the narrowest bandwidth reached 8.6 MHz. Both margins stay thin until
+the folding-node pole and the unit output conductance improve.
 
 Unit output conductance
 -----------------------
