@@ -147,15 +147,15 @@ xfbwc cmcfb 0 cparasitic c=30f
 
 * C1 across node A, halves with opposite bottom plates
 xc1a ap r1a cap_cmim w=14.9u l=14.9u
-xr1a r1a an 0 rppd w=2u l=11u b=0
+xr1a r1a an 0 rppd w=2u l=12.5u b=0
 xc1b an r1b cap_cmim w=14.9u l=14.9u
-xr1b r1b ap 0 rppd w=2u l=11u b=0
+xr1b r1b ap 0 rppd w=2u l=12.5u b=0
 
 * C2 across node B
 xc2a bp r2a cap_cmim w=14.9u l=14.9u
-xr2a r2a bn 0 rppd w=2u l=11u b=0
+xr2a r2a bn 0 rppd w=2u l=12.5u b=0
 xc2b bn r2b cap_cmim w=14.9u l=14.9u
-xr2b r2b bp 0 rppd w=2u l=11u b=0
+xr2b r2b bp 0 rppd w=2u l=12.5u b=0
 
 * buffer and ADC load on node A
 xbuf ap an outp outn vbp vdd 0 buffer

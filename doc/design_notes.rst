@@ -56,9 +56,10 @@ Folding-node pole
 The folding node carries 48 fF (sink overlap and junction, input and dummy
 drains, the neutralizing MIM and the cascode source) against a cascode gm of
 240 uS, so its pole is at 800 MHz instead of the 1.5 GHz of the budget. The
-budget is not met. The series rppd of C1 and C2 was raised from 340 ohm to
-1.4 kohm so that its lead cancels the lag at typical. The integrator excess
-phase narrowed the bandwidth from 11 to 2.3 MHz at g1 1111 before the change.
+budget is not met. The series rppd of C1 and C2 was first raised from 340 ohm to
+1.4 kohm so that its lead cancels the lag at typical. Before that change the
+integrator excess phase had narrowed the bandwidth at g1 1111 to 2.3 MHz,
+against 11.6 MHz after it.
 At fast the residual lag is larger. With 1.4 kohm the ringdown bench gave a
 decay ratio of 0.75 at g1 1111, g2 0000 at fast (0.35 at typical and 0.25 at
 slow), which missed the loop_stability row. The resistor is now 1.6 kohm,

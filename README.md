@@ -41,25 +41,25 @@ pair. The input is DC coupled, and vcm is an output for the stage ahead.
 ## Results
 
 <!-- results begin -->
-The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 08:05 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
+The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 08:19 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at g1 word 0000, g2 word 1000 | at most 25 | 22.972 | MHz | fast | 16.823 | 22.972 | met on the schematic |
-| centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 73.648 | MHz | slow | 73.648 | 97.489 | met on the schematic |
-| smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9548 |  | tt sample 7 | 0.9548 | 0.9609 | met on the schematic |
-| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0594 |  | tt sample 5 | 1.0503 | 1.0594 | met on the schematic |
-| -3 dB bandwidth at g2 word 0000 | at most 8 | 6.9125 | MHz | fast | 5.6598 | 6.9125 | met on the schematic |
-| -3 dB bandwidth at g2 word 1111 | at least 18 | 20.484 | MHz | slow | 20.484 | 26.566 | met on the schematic |
-| total harmonic distortion at the buffer output | at most -35 | -53.2 | dBc | slow | -61.06 | -53.2 | met on the schematic |
-| total harmonic distortion at the buffer output | at most -40 | -53.2 | dBc | slow | -61.06 | -53.2 | met on the schematic (stretch) |
+| centre frequency at g1 word 0000, g2 word 1000 | at most 25 | 22.946 | MHz | fast | 16.8 | 22.946 | met on the schematic |
+| centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 74.101 | MHz | slow | 74.101 | 98.021 | met on the schematic |
+| smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9554 |  | tt sample 9 | 0.9554 | 0.9614 | met on the schematic |
+| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0595 |  | tt sample 5 | 1.0504 | 1.0595 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000 | at most 8 | 7.7281 | MHz | fast | 6.8652 | 7.7281 | met on the schematic |
+| -3 dB bandwidth at g2 word 1111 | at least 18 | 21.798 | MHz | slow | 21.798 | 27.448 | met on the schematic |
+| total harmonic distortion at the buffer output | at most -35 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic |
+| total harmonic distortion at the buffer output | at most -40 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic (stretch) |
 | differential DC offset at the buffer output | at least -15, at most 15 | 12.932 | mV | tt, 3sigma of 30 samples | -12.46 | 12.932 | met on the schematic |
 | least CMFB loop phase margin over all codes and transconductors | at least 55 | 100.98 | deg | tt | 100.98 | 107.38 | met on the schematic |
 | supply power of the whole filter, from a transient | at most 4 | 3.1215 | mW | tt | 3.1215 | 3.1215 | met on the schematic |
-| differential output noise integrated over the -3 dB passband | at most 250 | 315.17 | uVrms | tt | 315.17 | 315.17 | missed on the schematic (stretch) |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 18.3 | dB | tt | 18.3 | 18.3 | met on the schematic |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 17.96 | dB | fast | 17.96 | 19.19 | met on the schematic |
-| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000 | at most 0.5 | 0.7508 |  | fast | 0.2506 | 0.7508 | missed on the schematic |
+| differential output noise integrated over the -3 dB passband | at most 250 | 308.77 | uVrms | tt | 308.77 | 308.77 | missed on the schematic (stretch) |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 17.83 | dB | tt | 17.83 | 17.83 | met on the schematic |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 17.57 | dB | fast | 17.57 | 18.56 | met on the schematic |
+| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000 | at most 0.5 | 0.4445 |  | fast | 0.1281 | 0.4445 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 2 % of its final value, from zero | at most 5 | 1.2271 | us | slow | 0.36366 | 1.2271 | met on the schematic |
 | largest f0 error of the model against transistors over all g1 words, g2 word 1000 | at most 3 |  | % |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -98,7 +98,7 @@ To run the tests, run
 which runs the unit tests of the measurement scripts, an operating point of
 the whole filter, and `signoff run signoff/biquad.toml` over every bench at the
 typical, slow and fast corners, and then prints signoff/pending. The whole
-run took 9.5 minutes on 8 cores in a clean clone.
+run took about 10 minutes on 8 cores in a clean clone.
 
 `make retune` changes both words from 0111 to 1000 under a running 50 MHz tone
 and records the common-mode excursion of nodes A and B and their settling time
