@@ -44,8 +44,14 @@ let guess_tail2 = v(xdut.xgin.xf1.t)
 alterparam guess_tail2 = $&guess_tail2
 
 * bisect for the last g1 word below 50 MHz, f0 from the phase zero
+* Word 0000 is measured first, so it is compared fairly when no word lies below 50 MHz.
 set word = 0
-set fword = 0
+alterparam g1w = 0
+reset
+ac dec 20 10e6 200e6
+let phase = ph(v(outp) - v(outn))
+meas ac fz when phase=0 fall=1
+set fword = $&fz
 foreach b 8 4 2 1
   let trial = $word + $b
   set trialword = $&trial

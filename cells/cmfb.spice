@@ -3,11 +3,11 @@
 .subckt cmfb outp outn vcm cmc vbp vdd vss
 
 * tails, 5.5 uA each
-xmt1 ta vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmt1 ta vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; half a gm1 tail
 xmt2 tb vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * differential-difference pairs, outputs against vcm
-xma1 x outp ta vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xma1 x outp ta vdd sg13_lv_pmos w=4u l=0.5u ng=1        ; small gate load on nodes A and B
 xma2 y vcm ta vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmb1 x outn tb vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmb2 y vcm tb vdd sg13_lv_pmos w=4u l=0.5u ng=1
@@ -15,10 +15,10 @@ xmy y y vss vss sg13_lv_nmos w=2u l=1u ng=1            ; keeps the vcm devices a
 
 * bleed into the sense diode
 * Doubling the diode current halves the loop gain.
-xmbl x vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xmx x x vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmbl x vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2          ; equal to the sensed current
+xmx x x vss vss sg13_lv_nmos w=2u l=1u ng=1             ; long, for mirror accuracy
 
 * mirror, twice the sense current, into the transconductor's cmc diode
-xmm cmc x vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmm cmc x vss vss sg13_lv_nmos w=4u l=1u ng=2           ; twice xmx
 
 .ends cmfb
