@@ -167,11 +167,14 @@ xwa2 an 0 cparasitic c=30f
 xwb1 bp 0 cparasitic c=20f
 xwb2 bn 0 cparasitic c=20f
 
-* operating point guesses, typical values until the first operating point replaces them
-* The unit tails are set as well, because without them Newton fails at the slow and fast corners
-* and each operating point falls back to gmin stepping (about 10 s).
-.param nodea=0.39 nodeb=0.38 common=0.39 controlgm2=0.69 controlgm1=0.69
-.param pbias=0.68 nbias=0.32 ncascode=0.68 pcascode=0.41 tailgm2=0.97 tailgm1=0.89
+* operating point guesses, scaled with the supply until the first operating point replaces them
+* The unit tails and the bias generator's gates are set as well, because without them Newton
+* fails at the slow and fast corners and gmin stepping can fail too.
+.param nodea={0.389+0.75*(vdd-1.2)} nodeb={0.381+0.75*(vdd-1.2)} common={0.389+0.75*(vdd-1.2)}
+.param controlgm2={vdd-0.5} controlgm1={vdd-0.5} pbias={0.678+1.23*(vdd-1.2)} nbias={0.323-0.33*(vdd-1.2)}
+.param ncascode={0.682-0.1*(vdd-1.2)} pcascode={0.407+0.45*(vdd-1.2)} tailgm2=0.86 tailgm1=0.86
+.param ngate=0.42 pgate={vdd-0.452}
+.nodeset v(xbias.ngate)={ngate} v(xbias.pgate)={pgate}
 .nodeset v(ap)={nodea} v(an)={nodea} v(sap)={nodea} v(san)={nodea}
 .nodeset v(bp)={nodeb} v(bn)={nodeb} v(sbp)={nodeb} v(sbn)={nodeb}
 .nodeset v(vcm)={common} v(inp)={common} v(inn)={common}
@@ -202,6 +205,7 @@ xwb2 bn 0 cparasitic c=20f
 
 .save v(ap) v(an) v(sap) v(san) v(bp) v(bn) v(sbp) v(sbn)
 .save v(vcm) v(cmcin) v(cmcint) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xinf1.t) v(xintf1.t1)
+.save v(xbias.ngate) v(xbias.pgate)
 
 .control
 set num_threads=1
@@ -230,6 +234,10 @@ let guess = v(xinf1.t)
 alterparam tailgm2 = $&guess
 let guess = v(xintf1.t1)
 alterparam tailgm1 = $&guess
+let guess = v(xbias.ngate)
+alterparam ngate = $&guess
+let guess = v(xbias.pgate)
+alterparam pgate = $&guess
 reset
 
 set least = 1000

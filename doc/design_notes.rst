@@ -108,6 +108,14 @@ minutes on 8 cores. The start-up speed-up paths of the bias generator make
 convergence harder, and are kept because they halve the start-up time at
 slow.
 
+The cmfb bench first used fixed typical guesses and left out the beta
+multiplier's gates. Raising the lead resistor from 1.4 to 1.6 kohm then made its first
+operating point at slow fail gmin stepping, source stepping and the transient
+fallback, and the bench ran out of time in the sign-off run. Its guesses now
+scale with the supply like those of the filter fixture and include the beta
+multiplier's gates. The first operating point at slow converges in dynamic
+gmin stepping, and the bench takes about 3 minutes at each corner.
+
 Common-mode kick at a code change
 ---------------------------------
 
