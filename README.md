@@ -41,7 +41,7 @@ pair. The input is DC coupled, and vcm is an output for the stage ahead.
 ## Results
 
 <!-- results begin -->
-The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 08:19 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
+The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 09:39 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 08:
 | total harmonic distortion at the buffer output | at most -35 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic |
 | total harmonic distortion at the buffer output | at most -40 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic (stretch) |
 | differential DC offset at the buffer output | at least -15, at most 15 | 12.932 | mV | tt, 3sigma of 30 samples | -12.46 | 12.932 | met on the schematic |
-| least CMFB loop phase margin over all codes and transconductors | at least 55 | 100.98 | deg | tt | 100.98 | 107.38 | met on the schematic |
+| least CMFB loop phase margin over all codes and transconductors | at least 55 | 100.99 | deg | tt | 100.99 | 107.38 | met on the schematic |
 | supply power of the whole filter, from a transient | at most 4 | 3.1215 | mW | tt | 3.1215 | 3.1215 | met on the schematic |
 | differential output noise integrated over the -3 dB passband | at most 250 | 308.77 | uVrms | tt | 308.77 | 308.77 | missed on the schematic (stretch) |
 | output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 17.83 | dB | tt | 17.83 | 17.83 | met on the schematic |
@@ -98,7 +98,7 @@ To run the tests, run
 which runs the unit tests of the measurement scripts, an operating point of
 the whole filter, and `signoff run signoff/biquad.toml` over every bench at the
 typical, slow and fast corners, and then prints signoff/pending. The whole
-run took about 10 minutes on 8 cores in a clean clone.
+run of 2026-12-23 09:39 UTC took about 11 minutes on 8 cores in a clean clone.
 
 `make retune` changes both words from 0111 to 1000 under a running 50 MHz tone
 and records the common-mode excursion of nodes A and B and their settling time
