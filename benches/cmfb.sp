@@ -1,5 +1,9 @@
 CMFB loop phase margin over all codes
 
+.include cells/gm1.spice
+.include cells/gm2.spice
+.include cells/biquad.spice
+
 * Direct Newton from the guesses further down can take more than the default 100 iterations.
 .options klu itl1=200
 
@@ -33,139 +37,22 @@ vinjb injb 0 dc 0 ac 0
 einjbp sbp bp injb 0 1
 einjbn sbn bn injb 0 1
 
-* GM_IN, g2 word, input onto node A
-xinf1 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinf2 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinf3 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinf4 inp inn ap an vdd cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb0u1 inp inn ap an g2b0 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb1u1 inp inn ap an g2b1 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb1u2 inp inn ap an g2b1 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb2u1 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb2u2 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb2u3 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb2u4 inp inn ap an g2b2 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u1 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u2 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u3 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u4 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u5 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u6 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u7 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
-xinb3u8 inp inn ap an g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_unit
+* transconductors, each unit array with its CMFB sensing through the injection
+xin inp inn ap an g2b0 g2b1 g2b2 g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_array
 xincm sap san vcm cmcin vbp vdd 0 cmfb
-xinmd cmcin cmcin vdd vdd sg13_lv_pmos w=8u l=0.25u ng=32
-xinwo1 ap 0 cparasitic c=20f
-xinwo2 an 0 cparasitic c=20f
-xinwi1 inp 0 cparasitic c=10f
-xinwi2 inn 0 cparasitic c=10f
-xinwc cmcin 0 cparasitic c=30f
-
-* GM_DAMP, g2 word, node A onto itself
-xdampf1 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampf2 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampf3 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampf4 an ap ap an vdd cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb0u1 an ap ap an g2b0 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb1u1 an ap ap an g2b1 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb1u2 an ap ap an g2b1 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb2u1 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb2u2 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb2u3 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb2u4 an ap ap an g2b2 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u1 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u2 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u3 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u4 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u5 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u6 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u7 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
-xdampb3u8 an ap ap an g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_unit
+xdamp an ap ap an g2b0 g2b1 g2b2 g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_array
 xdampcm sap san vcm cmcdamp vbp vdd 0 cmfb
-xdampmd cmcdamp cmcdamp vdd vdd sg13_lv_pmos w=8u l=0.25u ng=32
-xdampwo1 ap 0 cparasitic c=20f
-xdampwo2 an 0 cparasitic c=20f
-xdampwi1 an 0 cparasitic c=10f
-xdampwi2 ap 0 cparasitic c=10f
-xdampwc cmcdamp 0 cparasitic c=30f
-
-* GM_INT, g1 word, node A onto node B
-xintf1 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintf2 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintf3 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintf4 ap an bp bn vdd cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb0u1 ap an bp bn g1b0 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb1u1 ap an bp bn g1b1 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb1u2 ap an bp bn g1b1 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb2u1 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb2u2 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb2u3 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb2u4 ap an bp bn g1b2 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u1 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u2 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u3 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u4 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u5 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u6 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u7 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
-xintb3u8 ap an bp bn g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_unit
+xint ap an bp bn g1b0 g1b1 g1b2 g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_array
 xintcm sbp sbn vcm cmcint vbp vdd 0 cmfb
-xintmd cmcint cmcint vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8
-xintwo1 bp 0 cparasitic c=20f
-xintwo2 bn 0 cparasitic c=20f
-xintwi1 ap 0 cparasitic c=10f
-xintwi2 an 0 cparasitic c=10f
-xintwc cmcint 0 cparasitic c=30f
-
-* GM_FB, g1 word, node B back onto node A
-xfbf1 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbf2 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbf3 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbf4 bn bp ap an vdd cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb0u1 bn bp ap an g1b0 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb1u1 bn bp ap an g1b1 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb1u2 bn bp ap an g1b1 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb2u1 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb2u2 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb2u3 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb2u4 bn bp ap an g1b2 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u1 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u2 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u3 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u4 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u5 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u6 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u7 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
-xfbb3u8 bn bp ap an g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_unit
+xfb bn bp ap an g1b0 g1b1 g1b2 g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_array
 xfbcm sap san vcm cmcfb vbp vdd 0 cmfb
-xfbmd cmcfb cmcfb vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8
-xfbwo1 ap 0 cparasitic c=20f
-xfbwo2 an 0 cparasitic c=20f
-xfbwi1 bn 0 cparasitic c=10f
-xfbwi2 bp 0 cparasitic c=10f
-xfbwc cmcfb 0 cparasitic c=30f
 
-* C1 across node A, halves with opposite bottom plates
-xc1a ap r1a cap_cmim w=14.9u l=14.9u
-xr1a r1a an 0 rppd w=2u l=12.5u b=0
-xc1b an r1b cap_cmim w=14.9u l=14.9u
-xr1b r1b ap 0 rppd w=2u l=12.5u b=0
-
-* C2 across node B
-xc2a bp r2a cap_cmim w=14.9u l=14.9u
-xr2a r2a bn 0 rppd w=2u l=12.5u b=0
-xc2b bn r2b cap_cmim w=14.9u l=14.9u
-xr2b r2b bp 0 rppd w=2u l=12.5u b=0
+* C1, C2 and the node wiring
+xnodes ap an bp bn 0 biquad_nodes
 
 * buffer and ADC load on node A
 xbuf ap an outp outn vbp vdd 0 buffer
 cl outp outn 0.5p
-
-* wire loads between the blocks
-xwa1 ap 0 cparasitic c=30f
-xwa2 an 0 cparasitic c=30f
-xwb1 bp 0 cparasitic c=20f
-xwb2 bn 0 cparasitic c=20f
 
 * operating point guesses, scaled with the supply until the first operating point replaces them
 * The unit tails and the bias generator's gates are set as well, because without them Newton
@@ -180,31 +67,31 @@ xwb2 bn 0 cparasitic c=20f
 .nodeset v(vcm)={common} v(inp)={common} v(inn)={common}
 .nodeset v(cmcin)={controlgm2} v(cmcdamp)={controlgm2} v(cmcint)={controlgm1} v(cmcfb)={controlgm1}
 .nodeset v(vbp)={pbias} v(vbn)={nbias} v(vbcn)={ncascode} v(vbcp)={pcascode}
-.nodeset v(xinf1.t)={tailgm2} v(xinf2.t)={tailgm2} v(xinf3.t)={tailgm2} v(xinf4.t)={tailgm2} v(xinb0u1.t)={tailgm2} v(xinb1u1.t)={tailgm2}
-+ v(xinb1u2.t)={tailgm2} v(xinb2u1.t)={tailgm2} v(xinb2u2.t)={tailgm2} v(xinb2u3.t)={tailgm2} v(xinb2u4.t)={tailgm2} v(xinb3u1.t)={tailgm2}
-+ v(xinb3u2.t)={tailgm2} v(xinb3u3.t)={tailgm2} v(xinb3u4.t)={tailgm2} v(xinb3u5.t)={tailgm2} v(xinb3u6.t)={tailgm2} v(xinb3u7.t)={tailgm2}
-+ v(xinb3u8.t)={tailgm2}
-.nodeset v(xdampf1.t)={tailgm2} v(xdampf2.t)={tailgm2} v(xdampf3.t)={tailgm2} v(xdampf4.t)={tailgm2} v(xdampb0u1.t)={tailgm2} v(xdampb1u1.t)={tailgm2}
-+ v(xdampb1u2.t)={tailgm2} v(xdampb2u1.t)={tailgm2} v(xdampb2u2.t)={tailgm2} v(xdampb2u3.t)={tailgm2} v(xdampb2u4.t)={tailgm2} v(xdampb3u1.t)={tailgm2}
-+ v(xdampb3u2.t)={tailgm2} v(xdampb3u3.t)={tailgm2} v(xdampb3u4.t)={tailgm2} v(xdampb3u5.t)={tailgm2} v(xdampb3u6.t)={tailgm2} v(xdampb3u7.t)={tailgm2}
-+ v(xdampb3u8.t)={tailgm2}
-.nodeset v(xintf1.t1)={tailgm1} v(xintf1.t2)={tailgm1} v(xintf2.t1)={tailgm1} v(xintf2.t2)={tailgm1} v(xintf3.t1)={tailgm1} v(xintf3.t2)={tailgm1}
-+ v(xintf4.t1)={tailgm1} v(xintf4.t2)={tailgm1} v(xintb0u1.t1)={tailgm1} v(xintb0u1.t2)={tailgm1} v(xintb1u1.t1)={tailgm1} v(xintb1u1.t2)={tailgm1}
-+ v(xintb1u2.t1)={tailgm1} v(xintb1u2.t2)={tailgm1} v(xintb2u1.t1)={tailgm1} v(xintb2u1.t2)={tailgm1} v(xintb2u2.t1)={tailgm1} v(xintb2u2.t2)={tailgm1}
-+ v(xintb2u3.t1)={tailgm1} v(xintb2u3.t2)={tailgm1} v(xintb2u4.t1)={tailgm1} v(xintb2u4.t2)={tailgm1} v(xintb3u1.t1)={tailgm1} v(xintb3u1.t2)={tailgm1}
-+ v(xintb3u2.t1)={tailgm1} v(xintb3u2.t2)={tailgm1} v(xintb3u3.t1)={tailgm1} v(xintb3u3.t2)={tailgm1} v(xintb3u4.t1)={tailgm1} v(xintb3u4.t2)={tailgm1}
-+ v(xintb3u5.t1)={tailgm1} v(xintb3u5.t2)={tailgm1} v(xintb3u6.t1)={tailgm1} v(xintb3u6.t2)={tailgm1} v(xintb3u7.t1)={tailgm1} v(xintb3u7.t2)={tailgm1}
-+ v(xintb3u8.t1)={tailgm1} v(xintb3u8.t2)={tailgm1}
-.nodeset v(xfbf1.t1)={tailgm1} v(xfbf1.t2)={tailgm1} v(xfbf2.t1)={tailgm1} v(xfbf2.t2)={tailgm1} v(xfbf3.t1)={tailgm1} v(xfbf3.t2)={tailgm1}
-+ v(xfbf4.t1)={tailgm1} v(xfbf4.t2)={tailgm1} v(xfbb0u1.t1)={tailgm1} v(xfbb0u1.t2)={tailgm1} v(xfbb1u1.t1)={tailgm1} v(xfbb1u1.t2)={tailgm1}
-+ v(xfbb1u2.t1)={tailgm1} v(xfbb1u2.t2)={tailgm1} v(xfbb2u1.t1)={tailgm1} v(xfbb2u1.t2)={tailgm1} v(xfbb2u2.t1)={tailgm1} v(xfbb2u2.t2)={tailgm1}
-+ v(xfbb2u3.t1)={tailgm1} v(xfbb2u3.t2)={tailgm1} v(xfbb2u4.t1)={tailgm1} v(xfbb2u4.t2)={tailgm1} v(xfbb3u1.t1)={tailgm1} v(xfbb3u1.t2)={tailgm1}
-+ v(xfbb3u2.t1)={tailgm1} v(xfbb3u2.t2)={tailgm1} v(xfbb3u3.t1)={tailgm1} v(xfbb3u3.t2)={tailgm1} v(xfbb3u4.t1)={tailgm1} v(xfbb3u4.t2)={tailgm1}
-+ v(xfbb3u5.t1)={tailgm1} v(xfbb3u5.t2)={tailgm1} v(xfbb3u6.t1)={tailgm1} v(xfbb3u6.t2)={tailgm1} v(xfbb3u7.t1)={tailgm1} v(xfbb3u7.t2)={tailgm1}
-+ v(xfbb3u8.t1)={tailgm1} v(xfbb3u8.t2)={tailgm1}
+.nodeset v(xin.xf1.t)={tailgm2} v(xin.xf2.t)={tailgm2} v(xin.xf3.t)={tailgm2} v(xin.xf4.t)={tailgm2} v(xin.xb0u1.t)={tailgm2} v(xin.xb1u1.t)={tailgm2}
++ v(xin.xb1u2.t)={tailgm2} v(xin.xb2u1.t)={tailgm2} v(xin.xb2u2.t)={tailgm2} v(xin.xb2u3.t)={tailgm2} v(xin.xb2u4.t)={tailgm2} v(xin.xb3u1.t)={tailgm2}
++ v(xin.xb3u2.t)={tailgm2} v(xin.xb3u3.t)={tailgm2} v(xin.xb3u4.t)={tailgm2} v(xin.xb3u5.t)={tailgm2} v(xin.xb3u6.t)={tailgm2} v(xin.xb3u7.t)={tailgm2}
++ v(xin.xb3u8.t)={tailgm2}
+.nodeset v(xdamp.xf1.t)={tailgm2} v(xdamp.xf2.t)={tailgm2} v(xdamp.xf3.t)={tailgm2} v(xdamp.xf4.t)={tailgm2} v(xdamp.xb0u1.t)={tailgm2} v(xdamp.xb1u1.t)={tailgm2}
++ v(xdamp.xb1u2.t)={tailgm2} v(xdamp.xb2u1.t)={tailgm2} v(xdamp.xb2u2.t)={tailgm2} v(xdamp.xb2u3.t)={tailgm2} v(xdamp.xb2u4.t)={tailgm2} v(xdamp.xb3u1.t)={tailgm2}
++ v(xdamp.xb3u2.t)={tailgm2} v(xdamp.xb3u3.t)={tailgm2} v(xdamp.xb3u4.t)={tailgm2} v(xdamp.xb3u5.t)={tailgm2} v(xdamp.xb3u6.t)={tailgm2} v(xdamp.xb3u7.t)={tailgm2}
++ v(xdamp.xb3u8.t)={tailgm2}
+.nodeset v(xint.xf1.t1)={tailgm1} v(xint.xf1.t2)={tailgm1} v(xint.xf2.t1)={tailgm1} v(xint.xf2.t2)={tailgm1} v(xint.xf3.t1)={tailgm1} v(xint.xf3.t2)={tailgm1}
++ v(xint.xf4.t1)={tailgm1} v(xint.xf4.t2)={tailgm1} v(xint.xb0u1.t1)={tailgm1} v(xint.xb0u1.t2)={tailgm1} v(xint.xb1u1.t1)={tailgm1} v(xint.xb1u1.t2)={tailgm1}
++ v(xint.xb1u2.t1)={tailgm1} v(xint.xb1u2.t2)={tailgm1} v(xint.xb2u1.t1)={tailgm1} v(xint.xb2u1.t2)={tailgm1} v(xint.xb2u2.t1)={tailgm1} v(xint.xb2u2.t2)={tailgm1}
++ v(xint.xb2u3.t1)={tailgm1} v(xint.xb2u3.t2)={tailgm1} v(xint.xb2u4.t1)={tailgm1} v(xint.xb2u4.t2)={tailgm1} v(xint.xb3u1.t1)={tailgm1} v(xint.xb3u1.t2)={tailgm1}
++ v(xint.xb3u2.t1)={tailgm1} v(xint.xb3u2.t2)={tailgm1} v(xint.xb3u3.t1)={tailgm1} v(xint.xb3u3.t2)={tailgm1} v(xint.xb3u4.t1)={tailgm1} v(xint.xb3u4.t2)={tailgm1}
++ v(xint.xb3u5.t1)={tailgm1} v(xint.xb3u5.t2)={tailgm1} v(xint.xb3u6.t1)={tailgm1} v(xint.xb3u6.t2)={tailgm1} v(xint.xb3u7.t1)={tailgm1} v(xint.xb3u7.t2)={tailgm1}
++ v(xint.xb3u8.t1)={tailgm1} v(xint.xb3u8.t2)={tailgm1}
+.nodeset v(xfb.xf1.t1)={tailgm1} v(xfb.xf1.t2)={tailgm1} v(xfb.xf2.t1)={tailgm1} v(xfb.xf2.t2)={tailgm1} v(xfb.xf3.t1)={tailgm1} v(xfb.xf3.t2)={tailgm1}
++ v(xfb.xf4.t1)={tailgm1} v(xfb.xf4.t2)={tailgm1} v(xfb.xb0u1.t1)={tailgm1} v(xfb.xb0u1.t2)={tailgm1} v(xfb.xb1u1.t1)={tailgm1} v(xfb.xb1u1.t2)={tailgm1}
++ v(xfb.xb1u2.t1)={tailgm1} v(xfb.xb1u2.t2)={tailgm1} v(xfb.xb2u1.t1)={tailgm1} v(xfb.xb2u1.t2)={tailgm1} v(xfb.xb2u2.t1)={tailgm1} v(xfb.xb2u2.t2)={tailgm1}
++ v(xfb.xb2u3.t1)={tailgm1} v(xfb.xb2u3.t2)={tailgm1} v(xfb.xb2u4.t1)={tailgm1} v(xfb.xb2u4.t2)={tailgm1} v(xfb.xb3u1.t1)={tailgm1} v(xfb.xb3u1.t2)={tailgm1}
++ v(xfb.xb3u2.t1)={tailgm1} v(xfb.xb3u2.t2)={tailgm1} v(xfb.xb3u3.t1)={tailgm1} v(xfb.xb3u3.t2)={tailgm1} v(xfb.xb3u4.t1)={tailgm1} v(xfb.xb3u4.t2)={tailgm1}
++ v(xfb.xb3u5.t1)={tailgm1} v(xfb.xb3u5.t2)={tailgm1} v(xfb.xb3u6.t1)={tailgm1} v(xfb.xb3u6.t2)={tailgm1} v(xfb.xb3u7.t1)={tailgm1} v(xfb.xb3u7.t2)={tailgm1}
++ v(xfb.xb3u8.t1)={tailgm1} v(xfb.xb3u8.t2)={tailgm1}
 
 .save v(ap) v(an) v(sap) v(san) v(bp) v(bn) v(sbp) v(sbn)
-.save v(vcm) v(cmcin) v(cmcint) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xinf1.t) v(xintf1.t1)
+.save v(vcm) v(cmcin) v(cmcint) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xin.xf1.t) v(xint.xf1.t1)
 .save v(xbias.ngate) v(xbias.pgate)
 
 .control
@@ -230,9 +117,9 @@ let guess = v(vbcn)
 alterparam ncascode = $&guess
 let guess = v(vbcp)
 alterparam pcascode = $&guess
-let guess = v(xinf1.t)
+let guess = v(xin.xf1.t)
 alterparam tailgm2 = $&guess
-let guess = v(xintf1.t1)
+let guess = v(xint.xf1.t1)
 alterparam tailgm1 = $&guess
 let guess = v(xbias.ngate)
 alterparam ngate = $&guess

@@ -55,25 +55,25 @@ cl outp outn 0.5p
 .nodeset v(xdut.xbias.ngate)={guess_ngate} v(xdut.xbias.pgate)={guess_pgate}
 
 * unit tails
-.nodeset v(xdut.xgin.xf1.t)={guess_tail2} v(xdut.xgin.xf2.t)={guess_tail2} v(xdut.xgin.xf3.t)={guess_tail2} v(xdut.xgin.xf4.t)={guess_tail2} v(xdut.xgin.xb0u1.t)={guess_tail2}
-.nodeset v(xdut.xgin.xb1u1.t)={guess_tail2} v(xdut.xgin.xb1u2.t)={guess_tail2} v(xdut.xgin.xb2u1.t)={guess_tail2} v(xdut.xgin.xb2u2.t)={guess_tail2} v(xdut.xgin.xb2u3.t)={guess_tail2}
-.nodeset v(xdut.xgin.xb2u4.t)={guess_tail2} v(xdut.xgin.xb3u1.t)={guess_tail2} v(xdut.xgin.xb3u2.t)={guess_tail2} v(xdut.xgin.xb3u3.t)={guess_tail2} v(xdut.xgin.xb3u4.t)={guess_tail2}
-.nodeset v(xdut.xgin.xb3u5.t)={guess_tail2} v(xdut.xgin.xb3u6.t)={guess_tail2} v(xdut.xgin.xb3u7.t)={guess_tail2} v(xdut.xgin.xb3u8.t)={guess_tail2}
-.nodeset v(xdut.xgdamp.xf1.t)={guess_tail2} v(xdut.xgdamp.xf2.t)={guess_tail2} v(xdut.xgdamp.xf3.t)={guess_tail2} v(xdut.xgdamp.xf4.t)={guess_tail2} v(xdut.xgdamp.xb0u1.t)={guess_tail2}
-.nodeset v(xdut.xgdamp.xb1u1.t)={guess_tail2} v(xdut.xgdamp.xb1u2.t)={guess_tail2} v(xdut.xgdamp.xb2u1.t)={guess_tail2} v(xdut.xgdamp.xb2u2.t)={guess_tail2} v(xdut.xgdamp.xb2u3.t)={guess_tail2}
-.nodeset v(xdut.xgdamp.xb2u4.t)={guess_tail2} v(xdut.xgdamp.xb3u1.t)={guess_tail2} v(xdut.xgdamp.xb3u2.t)={guess_tail2} v(xdut.xgdamp.xb3u3.t)={guess_tail2} v(xdut.xgdamp.xb3u4.t)={guess_tail2}
-.nodeset v(xdut.xgdamp.xb3u5.t)={guess_tail2} v(xdut.xgdamp.xb3u6.t)={guess_tail2} v(xdut.xgdamp.xb3u7.t)={guess_tail2} v(xdut.xgdamp.xb3u8.t)={guess_tail2}
-.nodeset v(xdut.xgint.xf1.t1)={guess_tail1} v(xdut.xgint.xf1.t2)={guess_tail1} v(xdut.xgint.xf2.t1)={guess_tail1} v(xdut.xgint.xf2.t2)={guess_tail1} v(xdut.xgint.xf3.t1)={guess_tail1} v(xdut.xgint.xf3.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xf4.t1)={guess_tail1} v(xdut.xgint.xf4.t2)={guess_tail1} v(xdut.xgint.xb0u1.t1)={guess_tail1} v(xdut.xgint.xb0u1.t2)={guess_tail1} v(xdut.xgint.xb1u1.t1)={guess_tail1} v(xdut.xgint.xb1u1.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xb1u2.t1)={guess_tail1} v(xdut.xgint.xb1u2.t2)={guess_tail1} v(xdut.xgint.xb2u1.t1)={guess_tail1} v(xdut.xgint.xb2u1.t2)={guess_tail1} v(xdut.xgint.xb2u2.t1)={guess_tail1} v(xdut.xgint.xb2u2.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xb2u3.t1)={guess_tail1} v(xdut.xgint.xb2u3.t2)={guess_tail1} v(xdut.xgint.xb2u4.t1)={guess_tail1} v(xdut.xgint.xb2u4.t2)={guess_tail1} v(xdut.xgint.xb3u1.t1)={guess_tail1} v(xdut.xgint.xb3u1.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xb3u2.t1)={guess_tail1} v(xdut.xgint.xb3u2.t2)={guess_tail1} v(xdut.xgint.xb3u3.t1)={guess_tail1} v(xdut.xgint.xb3u3.t2)={guess_tail1} v(xdut.xgint.xb3u4.t1)={guess_tail1} v(xdut.xgint.xb3u4.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xb3u5.t1)={guess_tail1} v(xdut.xgint.xb3u5.t2)={guess_tail1} v(xdut.xgint.xb3u6.t1)={guess_tail1} v(xdut.xgint.xb3u6.t2)={guess_tail1} v(xdut.xgint.xb3u7.t1)={guess_tail1} v(xdut.xgint.xb3u7.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xb3u8.t1)={guess_tail1} v(xdut.xgint.xb3u8.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xf1.t1)={guess_tail1} v(xdut.xgfb.xf1.t2)={guess_tail1} v(xdut.xgfb.xf2.t1)={guess_tail1} v(xdut.xgfb.xf2.t2)={guess_tail1} v(xdut.xgfb.xf3.t1)={guess_tail1} v(xdut.xgfb.xf3.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xf4.t1)={guess_tail1} v(xdut.xgfb.xf4.t2)={guess_tail1} v(xdut.xgfb.xb0u1.t1)={guess_tail1} v(xdut.xgfb.xb0u1.t2)={guess_tail1} v(xdut.xgfb.xb1u1.t1)={guess_tail1} v(xdut.xgfb.xb1u1.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xb1u2.t1)={guess_tail1} v(xdut.xgfb.xb1u2.t2)={guess_tail1} v(xdut.xgfb.xb2u1.t1)={guess_tail1} v(xdut.xgfb.xb2u1.t2)={guess_tail1} v(xdut.xgfb.xb2u2.t1)={guess_tail1} v(xdut.xgfb.xb2u2.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xb2u3.t1)={guess_tail1} v(xdut.xgfb.xb2u3.t2)={guess_tail1} v(xdut.xgfb.xb2u4.t1)={guess_tail1} v(xdut.xgfb.xb2u4.t2)={guess_tail1} v(xdut.xgfb.xb3u1.t1)={guess_tail1} v(xdut.xgfb.xb3u1.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xb3u2.t1)={guess_tail1} v(xdut.xgfb.xb3u2.t2)={guess_tail1} v(xdut.xgfb.xb3u3.t1)={guess_tail1} v(xdut.xgfb.xb3u3.t2)={guess_tail1} v(xdut.xgfb.xb3u4.t1)={guess_tail1} v(xdut.xgfb.xb3u4.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xb3u5.t1)={guess_tail1} v(xdut.xgfb.xb3u5.t2)={guess_tail1} v(xdut.xgfb.xb3u6.t1)={guess_tail1} v(xdut.xgfb.xb3u6.t2)={guess_tail1} v(xdut.xgfb.xb3u7.t1)={guess_tail1} v(xdut.xgfb.xb3u7.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xb3u8.t1)={guess_tail1} v(xdut.xgfb.xb3u8.t2)={guess_tail1}
+.nodeset v(xdut.xgin.xunits.xf1.t)={guess_tail2} v(xdut.xgin.xunits.xf2.t)={guess_tail2} v(xdut.xgin.xunits.xf3.t)={guess_tail2} v(xdut.xgin.xunits.xf4.t)={guess_tail2} v(xdut.xgin.xunits.xb0u1.t)={guess_tail2}
+.nodeset v(xdut.xgin.xunits.xb1u1.t)={guess_tail2} v(xdut.xgin.xunits.xb1u2.t)={guess_tail2} v(xdut.xgin.xunits.xb2u1.t)={guess_tail2} v(xdut.xgin.xunits.xb2u2.t)={guess_tail2} v(xdut.xgin.xunits.xb2u3.t)={guess_tail2}
+.nodeset v(xdut.xgin.xunits.xb2u4.t)={guess_tail2} v(xdut.xgin.xunits.xb3u1.t)={guess_tail2} v(xdut.xgin.xunits.xb3u2.t)={guess_tail2} v(xdut.xgin.xunits.xb3u3.t)={guess_tail2} v(xdut.xgin.xunits.xb3u4.t)={guess_tail2}
+.nodeset v(xdut.xgin.xunits.xb3u5.t)={guess_tail2} v(xdut.xgin.xunits.xb3u6.t)={guess_tail2} v(xdut.xgin.xunits.xb3u7.t)={guess_tail2} v(xdut.xgin.xunits.xb3u8.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xunits.xf1.t)={guess_tail2} v(xdut.xgdamp.xunits.xf2.t)={guess_tail2} v(xdut.xgdamp.xunits.xf3.t)={guess_tail2} v(xdut.xgdamp.xunits.xf4.t)={guess_tail2} v(xdut.xgdamp.xunits.xb0u1.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xunits.xb1u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb1u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u3.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xunits.xb2u4.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u3.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u4.t)={guess_tail2}
+.nodeset v(xdut.xgdamp.xunits.xb3u5.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u6.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u7.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u8.t)={guess_tail2}
+.nodeset v(xdut.xgint.xunits.xf1.t1)={guess_tail1} v(xdut.xgint.xunits.xf1.t2)={guess_tail1} v(xdut.xgint.xunits.xf2.t1)={guess_tail1} v(xdut.xgint.xunits.xf2.t2)={guess_tail1} v(xdut.xgint.xunits.xf3.t1)={guess_tail1} v(xdut.xgint.xunits.xf3.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xf4.t1)={guess_tail1} v(xdut.xgint.xunits.xf4.t2)={guess_tail1} v(xdut.xgint.xunits.xb0u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb0u1.t2)={guess_tail1} v(xdut.xgint.xunits.xb1u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb1u1.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xb1u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb1u2.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u1.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u2.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xb2u3.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u3.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u4.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u4.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u1.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xb3u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u2.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u3.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u3.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u4.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u4.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xb3u5.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u5.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u6.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u6.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u7.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u7.t2)={guess_tail1}
+.nodeset v(xdut.xgint.xunits.xb3u8.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u8.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xf1.t1)={guess_tail1} v(xdut.xgfb.xunits.xf1.t2)={guess_tail1} v(xdut.xgfb.xunits.xf2.t1)={guess_tail1} v(xdut.xgfb.xunits.xf2.t2)={guess_tail1} v(xdut.xgfb.xunits.xf3.t1)={guess_tail1} v(xdut.xgfb.xunits.xf3.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xf4.t1)={guess_tail1} v(xdut.xgfb.xunits.xf4.t2)={guess_tail1} v(xdut.xgfb.xunits.xb0u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb0u1.t2)={guess_tail1} v(xdut.xgfb.xunits.xb1u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb1u1.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xb1u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb1u2.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u1.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u2.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xb2u3.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u3.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u4.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u4.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u1.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xb3u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u2.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u3.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u3.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u4.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u4.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xb3u5.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u5.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u6.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u6.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u7.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u7.t2)={guess_tail1}
+.nodeset v(xdut.xgfb.xunits.xb3u8.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u8.t2)={guess_tail1}

@@ -15,6 +15,15 @@ set num_threads=1
 
 * An operating point can settle in a wrong state without notice, so the offset comes from a transient.
 tran 0.1n 120n 0 0.1n
+
+* stop without a figure when the transient ended early
+let last = time[length(time) - 1]
+if last < 119.9e-9
+  echo "transient stopped at $&last s"
+  quit
+end
+
+* offset over the last 30 ns
 let vd = v(outp) - v(outn)
 meas tran early avg vd from=60n to=90n
 meas tran late avg vd from=90n to=120n

@@ -13,6 +13,15 @@ vsn sn vcm 0
 .control
 set num_threads=1
 tran 0.1n 60n 0 0.1n
+
+* stop without a figure when the transient ended early
+let last = time[length(time) - 1]
+if last < 59.9e-9
+  echo "transient stopped at $&last s"
+  quit
+end
+
+* average power over the last 20 ns
 meas tran current avg i(vdd) from=40n to=60n
 meas tran supply avg v(vdd) from=40n to=60n
 let power = -current*supply*1e3

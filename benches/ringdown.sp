@@ -9,45 +9,21 @@ ringdown after an input pulse at g1 word 1111, g2 word 0000
 vsp sp vcm dc 0 ac 0.5 pulse(0 10m 10n 0.2n 0.2n {width} 1)
 vsn sn vcm dc 0 ac -0.5 pulse(0 -10m 10n 0.2n 0.2n {width} 1)
 .save v(outp) v(outn)
-.save v(xdut.ap) v(xdut.bp) v(vcm) v(xdut.xgint.cmc) v(xdut.vbp) v(xdut.vbn)
-.save v(xdut.vbcn) v(xdut.vbcp) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xgint.xf1.t1) v(xdut.xgin.xf1.t)
+
+.include benches/guesses.spice
 
 .control
 set num_threads=1
 
-* take the starting guesses of every later operating point from the first
-* Every later operating point would otherwise start from the fixed guesses and may need gmin stepping.
-op
-let guess_a = v(xdut.ap)
-alterparam guess_a = $&guess_a
-let guess_b = v(xdut.bp)
-alterparam guess_b = $&guess_b
-let guess_vcm = v(vcm)
-alterparam guess_vcm = $&guess_vcm
-let guess_cmc = v(xdut.xgint.cmc)
-alterparam guess_cmc = $&guess_cmc
-let guess_vbp = v(xdut.vbp)
-alterparam guess_vbp = $&guess_vbp
-let guess_vbn = v(xdut.vbn)
-alterparam guess_vbn = $&guess_vbn
-let guess_vbcn = v(xdut.vbcn)
-alterparam guess_vbcn = $&guess_vbcn
-let guess_vbcp = v(xdut.vbcp)
-alterparam guess_vbcp = $&guess_vbcp
-let guess_ngate = v(xdut.xbias.ngate)
-alterparam guess_ngate = $&guess_ngate
-let guess_pgate = v(xdut.xbias.pgate)
-alterparam guess_pgate = $&guess_pgate
-let guess_tail1 = v(xdut.xgint.xf1.t1)
-alterparam guess_tail1 = $&guess_tail1
-let guess_tail2 = v(xdut.xgin.xf1.t)
-alterparam guess_tail2 = $&guess_tail2
-reset
-
 * find f0 from the phase zero
 ac dec 40 10e6 300e6
 let phase = ph(v(outp) - v(outn))
+let f0 = 0
 meas ac f0 when phase=0 fall=1
+if f0 = 0
+  echo "no phase zero between 10 and 300 MHz"
+  quit
+end
 let fmhz = f0/1e6
 echo "f0 $&fmhz MHz"
 set f0 = $&f0

@@ -1,6 +1,6 @@
-* gm1 transconductor, 4 fixed units and binary groups of 1, 2, 4 and 8
+* gm1 unit array, 4 fixed units and binary groups of 1, 2, 4 and 8
 
-.subckt gm1 inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss
+.subckt gm1_array inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss
 
 * fixed section
 xf1 inp inn outp outn vdd cmc vbp vbn vbcn vbcp vdd vss gm1_unit
@@ -31,9 +31,6 @@ xb3u6 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 xb3u7 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 xb3u8 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 
-* one CMFB for all 19 units
-xcm outp outn vcm cmc vbp vdd vss cmfb
-
 * cmc diode from the unit's own cmc device, so narrow-width effects track
 xmd cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8   ; eight gm1 unit cmc devices at 2.75 uA
 
@@ -44,4 +41,11 @@ xwi1 inp vss cparasitic c=10f
 xwi2 inn vss cparasitic c=10f
 xwc cmc vss cparasitic c=30f
 
+.ends gm1_array
+
+* gm1 transconductor, the unit array and one CMFB for all 19 units
+* The CMFB stays outside the array, so the cmfb bench can open its sensing loop.
+.subckt gm1 inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss
+xunits inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss gm1_array
+xcm outp outn vcm cmc vbp vdd vss cmfb
 .ends gm1

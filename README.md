@@ -33,9 +33,11 @@ pair. The input is DC coupled, and vcm is an output for the stage ahead.
 |---|---|---|
 | gm1_unit, gm2_unit | cells/gm1_unit.spice, cells/gm2_unit.spice | inp inn outp outn en cmc vbp vbn vbcn vbcp vdd vss |
 | cmfb | cells/cmfb.spice | outp outn vcm cmc vbp vdd vss |
-| gm1, gm2 | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss |
+| gm1, gm2 (unit array and CMFB) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss |
+| gm1_array, gm2_array (19 units and the cmc diode) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss |
 | bias | cells/bias.spice | vbp vbn vbcn vbcp vcm vdd vss |
 | buffer | cells/buffer.spice | inp inn outp outn vbp vdd vss |
+| biquad_nodes (C1, C2 and the wiring of nodes A and B) | cells/biquad.spice | ap an bp bn vss |
 | biquad | cells/biquad.spice | inp inn outp outn g1b0..g1b3 g2b0..g2b3 vcm vdd vss |
 
 ## Results
