@@ -102,7 +102,7 @@ sources floating, so parking switches now pull the idle pair's sources to
 ground. The benches set starting guesses (.nodeset) on nodes A and B, the cmc
 lines, the bias lines, the beta multiplier and every unit tail, and a bench
 that needs several operating points takes those guesses from its first one
-(alterparam, then reset). Later operating points then converge in a few
+(alterparam, then reset, in benches/guesses.spice). Later operating points then converge in a few
 Newton iterations, and the whole sign-off run went from 31 to about 12
 minutes on 8 cores. The start-up speed-up paths of the bias generator make
 convergence harder, and are kept because they halve the start-up time at

@@ -43,19 +43,19 @@ pair. The input is DC coupled, and vcm is an output for the stage ahead.
 ## Results
 
 <!-- results begin -->
-The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 09:39 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
+The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 09:58 UTC, on the schematic with estimated wire loads at the tt, slow and fast corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not measured has no bench yet, or its bench did not finish, and stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | centre frequency at g1 word 0000, g2 word 1000 | at most 25 | 22.946 | MHz | fast | 16.8 | 22.946 | met on the schematic |
 | centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 74.101 | MHz | slow | 74.101 | 98.021 | met on the schematic |
 | smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9554 |  | tt sample 9 | 0.9554 | 0.9614 | met on the schematic |
-| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0595 |  | tt sample 5 | 1.0504 | 1.0595 | met on the schematic |
+| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0576 |  | tt sample 5 | 1.0506 | 1.0576 | met on the schematic |
 | -3 dB bandwidth at g2 word 0000 | at most 8 | 7.7281 | MHz | fast | 6.8652 | 7.7281 | met on the schematic |
 | -3 dB bandwidth at g2 word 1111 | at least 18 | 21.798 | MHz | slow | 21.798 | 27.448 | met on the schematic |
 | total harmonic distortion at the buffer output | at most -35 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic |
 | total harmonic distortion at the buffer output | at most -40 | -52.19 | dBc | slow | -60.38 | -52.19 | met on the schematic (stretch) |
-| differential DC offset at the buffer output | at least -15, at most 15 | 12.932 | mV | tt, 3sigma of 30 samples | -12.46 | 12.932 | met on the schematic |
+| differential DC offset at the buffer output | at least -15, at most 15 | 12.95 | mV | tt, 3sigma of 30 samples | -12.491 | 12.95 | met on the schematic |
 | least CMFB loop phase margin over all codes and transconductors | at least 55 | 100.99 | deg | tt | 100.99 | 107.38 | met on the schematic |
 | supply power of the whole filter, from a transient | at most 4 | 3.1215 | mW | tt | 3.1215 | 3.1215 | met on the schematic |
 | differential output noise integrated over the -3 dB passband | at most 250 | 308.77 | uVrms | tt | 308.77 | 308.77 | missed on the schematic (stretch) |
@@ -100,7 +100,7 @@ To run the tests, run
 which runs the unit tests of the measurement scripts, an operating point of
 the whole filter, and `signoff run signoff/biquad.toml` over every bench at the
 typical, slow and fast corners, and then prints signoff/pending. The whole
-run of 2026-12-23 09:39 UTC took about 11 minutes on 8 cores in a clean clone.
+run of 2026-12-23 09:58 UTC took about 10 minutes on 8 cores in a clean clone.
 
 `make retune` changes both words from 0111 to 1000 under a running 50 MHz tone
 and records the common-mode excursion of nodes A and B and their settling time
