@@ -30,12 +30,12 @@ xwb2 bn vss cparasitic c=20f
 xbias vbp vbn vbcn vbcp vcm vdd vss bias
 
 * input and damping, g2 word
-xgin inp inn ap an g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd vss gm2
-xgdamp an ap ap an g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd vss gm2
+xgin inp inn ap an ap an g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd vss gm2
+xgdamp an ap ap an ap an g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd vss gm2
 
 * integrator loop, g1 word
-xgint ap an bp bn g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
-xgfb bn bp ap an g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
+xgint ap an bp bn bp bn g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
+xgfb bn bp ap an ap an g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
 
 * C1, C2 and the node wiring
 xnodes ap an bp bn vss biquad_nodes

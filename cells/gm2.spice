@@ -44,8 +44,8 @@ xwc cmc vss cparasitic c=30f
 .ends gm2_array
 
 * gm2 transconductor, the unit array and one CMFB for all 19 units
-* The CMFB stays outside the array, so the cmfb bench can open its sensing loop.
-.subckt gm2 inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss
+* The CMFB senses senp and senn, which the level above joins to the outputs, so a bench can open the loop.
+.subckt gm2 inp inn outp outn senp senn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss
 xunits inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss gm2_array
-xcm outp outn vcm cmc vbp vdd vss cmfb
+xcm senp senn vcm cmc vbp vdd vss cmfb
 .ends gm2
