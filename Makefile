@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/biquad.toml
 CORNER ?= tt
 
-.PHONY: all check test netlist signoff response retune clean
+.PHONY: all check test netlist signoff response retune offset clean
 
 all: netlist test
 
@@ -30,6 +30,10 @@ response:
 # both words changed under a running tone
 retune:
 	$(PYTHON) tools/retune.py --corner $(CORNER)
+
+# output offset over 200 mismatch samples at typical, recorded in runs/offset_tt.txt
+offset:
+	$(PYTHON) tools/offset_record.py --samples 200
 
 clean:
 	rm -rf build
