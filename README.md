@@ -27,13 +27,15 @@ stay the same at every code and only the signal transconductance switches.
 The centre frequency is w0 = G1/sqrt(C1 C2) and the bandwidth is G2/C1, where
 G1 and G2 are the differential transconductances of GM_INT and GM_DAMP. GM_IN
 copies GM_DAMP, so the gain at f0 is close to the buffer's gain at every code
-pair. The input is DC coupled, and vcm is an output for the stage ahead.
+pair. The input is DC coupled, and vcm is an output for the stage ahead. The
+CMFB of gm1 and gm2 senses senp and senn, which biquad joins to outp and outn,
+so a bench can open the common-mode loop at the sense inputs.
 
 | cell | file | ports |
 |---|---|---|
 | gm1_unit, gm2_unit | cells/gm1_unit.spice, cells/gm2_unit.spice | inp inn outp outn en cmc vbp vbn vbcn vbcp vdd vss |
 | cmfb | cells/cmfb.spice | outp outn vcm cmc vbp vdd vss |
-| gm1, gm2 (unit array and CMFB) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss |
+| gm1, gm2 (unit array and CMFB) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn senp senn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss |
 | gm1_array, gm2_array (19 units and the cmc diode) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss |
 | bias | cells/bias.spice | vbp vbn vbcn vbcp vcm vdd vss |
 | buffer | cells/buffer.spice | inp inn outp outn vbp vdd vss |
