@@ -2,16 +2,61 @@
 
 import os
 import subprocess
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "biquad.limits.toml")
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, passive="typ"),
-    "slow": dict(process="ss", vdd=1.08, temp=-40, passive="wcs"),
-    "fast": dict(process="ff", vdd=1.32, temp=85, passive="bcs"),
-}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
 
-CELLS = ["gm1_unit", "gm2_unit", "cmfb", "bias", "buffer", "gm1", "gm2", "biquad"]
+CELLS = ["gm2_unit", "cmfb", "bias", "buffer", "gm2", "biquad"]
+
+# gm1 is drawn: runs take its extraction, as the sign-off does (make extract)
+GM1 = os.path.join(ROOT, "build", "layout", "gm1_merged.spice")
+
+
+class CornerError(SystemExit):
+    pass
+
+
+def read_corners(path=LIMITS):
+    """Corners of the locked limits file, by name, with typical passives where it names none."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CornerError(f"spice: no limits file {path}")
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"spice: {path} is not valid TOML: {error}")
+
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"spice: {path} has no [[corner]] entries")
+
+    corners = {}
+    for entry in entries:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise CornerError(f"spice: {path} has a corner without a name")
+        if name in corners:
+            raise CornerError(f"spice: {path} names corner {name} twice")
+        try:
+            setting = dict(process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CornerError(f"spice: corner {name} in {path} needs process, vdd and temp")
+        if setting["process"] not in PROCESSES:
+            raise CornerError(f"spice: corner {name} has unknown process {setting['process']}")
+        for passive in ("res", "cap", "hbt"):
+            setting[passive] = entry.get(passive, "typ")
+            if setting[passive] not in PASSIVES:
+                raise CornerError(f"spice: corner {name} has unknown {passive} corner {setting[passive]}")
+        setting["params"] = dict(entry.get("params", {}))
+        corners[name] = setting
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def kit():
@@ -22,19 +67,30 @@ def kit():
     return tech
 
 
-def header(corner):
-    if corner not in CORNERS:
-        raise SystemExit(f"spice: unknown corner {corner}, expected one of {', '.join(CORNERS)}")
-    setting = CORNERS[corner]
-    models = os.path.join(kit(), "models")
+def corner_lines(corner, corners=None, models="models"):
+    """Library, temperature and supply lines of one corner."""
+    corners = CORNERS if corners is None else corners
+    if corner not in corners:
+        raise CornerError(f"spice: unknown corner {corner}, expected one of {', '.join(corners)}")
+    setting = corners[corner]
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{setting['process']}",
-        f".lib {models}/cornerRES.lib res_{setting['passive']}",
-        f".lib {models}/cornerCAP.lib cap_{setting['passive']}",
-        f".temp {setting['temp']}",
-        f".param vdd={setting['vdd']}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}",
+        f".temp {setting['temp']:g}",
+        f".param vdd={setting['vdd']:g}",
     ]
+    lines += [f".param {name}={value}" for name, value in setting["params"].items()]
+    return lines
+
+
+def header(corner):
+    lines = corner_lines(corner, models=os.path.join(kit(), "models"))
     lines += [f".include {ROOT}/cells/{cell}.spice" for cell in CELLS]
+    if not os.path.isfile(GM1):
+        raise SystemExit(f"spice: no extracted gm1 at {GM1}; run make extract")
+    lines.append(f".include {GM1}")
     return "\n".join(lines) + "\n"
 
 
@@ -42,6 +98,9 @@ def spiceinit():
     osdi = os.path.join(kit(), "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+
+    # find the benches' own includes, which name paths from the project's root
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     return "\n".join(lines) + "\n"
 
 
