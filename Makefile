@@ -4,10 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/biquad.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test netlist signoff response retune offset clean
+.PHONY: all check test netlist signoff response retune offset layout extract clean
 
-all: netlist test
+all: layout extract netlist test
 
 # parse the whole filter once, so a broken netlist fails before the sign-off
 netlist:
@@ -16,10 +17,17 @@ netlist:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Both configurations run side by side, gm1's into a log that is printed after the filter's,
+# and make fails if either run failed.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	status=0; \
+	$(SIGNOFF) run signoff/gm1.toml > build/signoff_gm1.log 2>&1 & gm1=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$gm1 || status=1; \
+	cat build/signoff_gm1.log; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: signoff
 
@@ -37,3 +45,22 @@ offset:
 
 clean:
 	rm -rf build
+
+# gm1 layout from the Magic script, GDS under build/layout
+# The GDS is removed first, because Magic exits 0 when its script stops on an error.
+layout:
+	rm -f build/layout/gm1.gds build/layout/gm1_unit.gds build/layout/cmfb.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm1.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -E "^gm1|rror" build/layout/magic.log || true
+	test -s build/layout/gm1.gds -a -s build/layout/gm1_unit.gds -a -s build/layout/cmfb.gds
+	$(PYTHON) tools/placement.py build/layout/gm1.gds
+
+# extracted gm1 for the simulations: Magic's netlist through the sign-off's own extraction, with
+# each transistor's fingers merged into one multi-finger device, which halves the time of a run,
+# and the starting guesses of its unit tails, which the benches include
+extract: layout
+	$(SIGNOFF) extract signoff/gm1.toml gm1
+	$(PYTHON) tools/merge_fingers.py build/extracted/gm1.spice build/layout/gm1_merged.spice
+	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses.spice xdut.xgint,xdut.xgfb guess_tail1
+	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses_cmfb.spice xint,xfb tailgm1

@@ -1,6 +1,5 @@
 bandwidth at the g1 word nearest 50 MHz
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

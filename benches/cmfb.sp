@@ -1,25 +1,35 @@
 CMFB loop phase margin over all codes
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
+.include benches/codedrv.spice
 
 * Direct Newton from the guesses further down can take more than the default 100 iterations.
-.options klu itl1=200
+* The default sparse solver: with KLU the first operating point on the extracted gm1 failed every
+* stepping and the transient fallback.
+.options itl1=200
 
 * supply and bias
 vdd vdd 0 {vdd}
 xbias vbp vbn vbcn vbcp vcm vdd 0 bias
 
-* code bits, each 0 or 1 times vdd
-eg1b0 g1b0 0 vdd 0 0
-eg1b1 g1b1 0 vdd 0 0
-eg1b2 g1b2 0 vdd 0 0
-eg1b3 g1b3 0 vdd 0 0
-eg2b0 g2b0 0 vdd 0 0
-eg2b1 g2b1 0 vdd 0 0
-eg2b2 g2b2 0 vdd 0 0
-eg2b3 g2b3 0 vdd 0 0
+* code drivers, each inverter input at vdd for a 0 bit and at 0 for a 1 bit
+vc10 c10 0 {vdd}
+vc11 c11 0 {vdd}
+vc12 c12 0 {vdd}
+vc13 c13 0 {vdd}
+vc20 c20 0 {vdd}
+vc21 c21 0 {vdd}
+vc22 c22 0 {vdd}
+vc23 c23 0 {vdd}
+xd10 c10 g1b0 vdd 0 codedrv
+xd11 c11 g1b1 vdd 0 codedrv
+xd12 c12 g1b2 vdd 0 codedrv
+xd13 c13 g1b3 vdd 0 codedrv
+xd20 c20 g2b0 vdd 0 codedrv
+xd21 c21 g2b1 vdd 0 codedrv
+xd22 c22 g2b2 vdd 0 codedrv
+xd23 c23 g2b3 vdd 0 codedrv
 
 * input held at vcm through the 100 ohm source
 vsp sp vcm 0
@@ -27,8 +37,8 @@ vsn sn vcm 0
 rsp sp inp 50
 rsn sn inn 50
 
-* common-mode injection
-* The CMFB inputs sit on sense nodes, one pair for node A and one for node B.
+* common-mode injection at the sense inputs
+* Node A's three CMFBs share the sense pair sap and san, node B's CMFB has sbp and sbn.
 * One source drives both sides of a pair, so the injection is purely common mode.
 vinja inja 0 dc 0 ac 0
 einjap sap ap inja 0 1
@@ -37,15 +47,11 @@ vinjb injb 0 dc 0 ac 0
 einjbp sbp bp injb 0 1
 einjbn sbn bn injb 0 1
 
-* transconductors, each unit array with its CMFB sensing through the injection
-xin inp inn ap an g2b0 g2b1 g2b2 g2b3 cmcin vbp vbn vbcn vbcp vdd 0 gm2_array
-xincm sap san vcm cmcin vbp vdd 0 cmfb
-xdamp an ap ap an g2b0 g2b1 g2b2 g2b3 cmcdamp vbp vbn vbcn vbcp vdd 0 gm2_array
-xdampcm sap san vcm cmcdamp vbp vdd 0 cmfb
-xint ap an bp bn g1b0 g1b1 g1b2 g1b3 cmcint vbp vbn vbcn vbcp vdd 0 gm1_array
-xintcm sbp sbn vcm cmcint vbp vdd 0 cmfb
-xfb bn bp ap an g1b0 g1b1 g1b2 g1b3 cmcfb vbp vbn vbcn vbcp vdd 0 gm1_array
-xfbcm sap san vcm cmcfb vbp vdd 0 cmfb
+* transconductors as the filter joins them, sensing through the injection
+xin inp inn ap an sap san g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd 0 gm2
+xdamp an ap ap an sap san g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd 0 gm2
+xint ap an bp bn sbp sbn g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd 0 gm1
+xfb bn bp ap an sap san g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd 0 gm1
 
 * C1, C2 and the node wiring
 xnodes ap an bp bn 0 biquad_nodes
@@ -55,60 +61,53 @@ xbuf ap an outp outn vbp vdd 0 buffer
 cl outp outn 0.5p
 
 * operating point guesses, scaled with the supply until the first operating point replaces them
-* The unit tails and the bias generator's gates are set as well, because without them Newton
-* fails at the slow and fast corners and gmin stepping can fail too.
+* Every ac analysis starts its operating point from the last ac solution, so Newton needs guesses on the
+* unit tails, or it falls back to gmin stepping at slow (about 13 s an operating point, 26 min a corner).
+* The tails of gm1 are the only nets inside gm1 below its own level that the bench names.
 .param nodea={0.389+0.75*(vdd-1.2)} nodeb={0.381+0.75*(vdd-1.2)} common={0.389+0.75*(vdd-1.2)}
-.param controlgm2={vdd-0.5} controlgm1={vdd-0.5} pbias={0.678+1.23*(vdd-1.2)} nbias={0.323-0.33*(vdd-1.2)}
-.param ncascode={0.682-0.1*(vdd-1.2)} pcascode={0.407+0.45*(vdd-1.2)} tailgm2=0.86 tailgm1=0.86
-.param ngate=0.42 pgate={vdd-0.452}
+.param pbias={0.678+1.23*(vdd-1.2)} nbias={0.323-0.33*(vdd-1.2)}
+.param ncascode={0.682-0.1*(vdd-1.2)} pcascode={0.407+0.45*(vdd-1.2)}
+.param ngate=0.42 pgate={vdd-0.452} controlgm2={0.69+1.42*(vdd-1.2)} controlgm1={0.69+1.42*(vdd-1.2)}
+.param tailgm2={0.985+0.654*(vdd-1.2)} tailgm1={0.89+0.475*(vdd-1.2)}
 .nodeset v(xbias.ngate)={ngate} v(xbias.pgate)={pgate}
 .nodeset v(ap)={nodea} v(an)={nodea} v(sap)={nodea} v(san)={nodea}
 .nodeset v(bp)={nodeb} v(bn)={nodeb} v(sbp)={nodeb} v(sbn)={nodeb}
 .nodeset v(vcm)={common} v(inp)={common} v(inn)={common}
-.nodeset v(cmcin)={controlgm2} v(cmcdamp)={controlgm2} v(cmcint)={controlgm1} v(cmcfb)={controlgm1}
 .nodeset v(vbp)={pbias} v(vbn)={nbias} v(vbcn)={ncascode} v(vbcp)={pcascode}
-.nodeset v(xin.xf1.t)={tailgm2} v(xin.xf2.t)={tailgm2} v(xin.xf3.t)={tailgm2} v(xin.xf4.t)={tailgm2} v(xin.xb0u1.t)={tailgm2} v(xin.xb1u1.t)={tailgm2}
-+ v(xin.xb1u2.t)={tailgm2} v(xin.xb2u1.t)={tailgm2} v(xin.xb2u2.t)={tailgm2} v(xin.xb2u3.t)={tailgm2} v(xin.xb2u4.t)={tailgm2} v(xin.xb3u1.t)={tailgm2}
-+ v(xin.xb3u2.t)={tailgm2} v(xin.xb3u3.t)={tailgm2} v(xin.xb3u4.t)={tailgm2} v(xin.xb3u5.t)={tailgm2} v(xin.xb3u6.t)={tailgm2} v(xin.xb3u7.t)={tailgm2}
-+ v(xin.xb3u8.t)={tailgm2}
-.nodeset v(xdamp.xf1.t)={tailgm2} v(xdamp.xf2.t)={tailgm2} v(xdamp.xf3.t)={tailgm2} v(xdamp.xf4.t)={tailgm2} v(xdamp.xb0u1.t)={tailgm2} v(xdamp.xb1u1.t)={tailgm2}
-+ v(xdamp.xb1u2.t)={tailgm2} v(xdamp.xb2u1.t)={tailgm2} v(xdamp.xb2u2.t)={tailgm2} v(xdamp.xb2u3.t)={tailgm2} v(xdamp.xb2u4.t)={tailgm2} v(xdamp.xb3u1.t)={tailgm2}
-+ v(xdamp.xb3u2.t)={tailgm2} v(xdamp.xb3u3.t)={tailgm2} v(xdamp.xb3u4.t)={tailgm2} v(xdamp.xb3u5.t)={tailgm2} v(xdamp.xb3u6.t)={tailgm2} v(xdamp.xb3u7.t)={tailgm2}
-+ v(xdamp.xb3u8.t)={tailgm2}
-.nodeset v(xint.xf1.t1)={tailgm1} v(xint.xf1.t2)={tailgm1} v(xint.xf2.t1)={tailgm1} v(xint.xf2.t2)={tailgm1} v(xint.xf3.t1)={tailgm1} v(xint.xf3.t2)={tailgm1}
-+ v(xint.xf4.t1)={tailgm1} v(xint.xf4.t2)={tailgm1} v(xint.xb0u1.t1)={tailgm1} v(xint.xb0u1.t2)={tailgm1} v(xint.xb1u1.t1)={tailgm1} v(xint.xb1u1.t2)={tailgm1}
-+ v(xint.xb1u2.t1)={tailgm1} v(xint.xb1u2.t2)={tailgm1} v(xint.xb2u1.t1)={tailgm1} v(xint.xb2u1.t2)={tailgm1} v(xint.xb2u2.t1)={tailgm1} v(xint.xb2u2.t2)={tailgm1}
-+ v(xint.xb2u3.t1)={tailgm1} v(xint.xb2u3.t2)={tailgm1} v(xint.xb2u4.t1)={tailgm1} v(xint.xb2u4.t2)={tailgm1} v(xint.xb3u1.t1)={tailgm1} v(xint.xb3u1.t2)={tailgm1}
-+ v(xint.xb3u2.t1)={tailgm1} v(xint.xb3u2.t2)={tailgm1} v(xint.xb3u3.t1)={tailgm1} v(xint.xb3u3.t2)={tailgm1} v(xint.xb3u4.t1)={tailgm1} v(xint.xb3u4.t2)={tailgm1}
-+ v(xint.xb3u5.t1)={tailgm1} v(xint.xb3u5.t2)={tailgm1} v(xint.xb3u6.t1)={tailgm1} v(xint.xb3u6.t2)={tailgm1} v(xint.xb3u7.t1)={tailgm1} v(xint.xb3u7.t2)={tailgm1}
-+ v(xint.xb3u8.t1)={tailgm1} v(xint.xb3u8.t2)={tailgm1}
-.nodeset v(xfb.xf1.t1)={tailgm1} v(xfb.xf1.t2)={tailgm1} v(xfb.xf2.t1)={tailgm1} v(xfb.xf2.t2)={tailgm1} v(xfb.xf3.t1)={tailgm1} v(xfb.xf3.t2)={tailgm1}
-+ v(xfb.xf4.t1)={tailgm1} v(xfb.xf4.t2)={tailgm1} v(xfb.xb0u1.t1)={tailgm1} v(xfb.xb0u1.t2)={tailgm1} v(xfb.xb1u1.t1)={tailgm1} v(xfb.xb1u1.t2)={tailgm1}
-+ v(xfb.xb1u2.t1)={tailgm1} v(xfb.xb1u2.t2)={tailgm1} v(xfb.xb2u1.t1)={tailgm1} v(xfb.xb2u1.t2)={tailgm1} v(xfb.xb2u2.t1)={tailgm1} v(xfb.xb2u2.t2)={tailgm1}
-+ v(xfb.xb2u3.t1)={tailgm1} v(xfb.xb2u3.t2)={tailgm1} v(xfb.xb2u4.t1)={tailgm1} v(xfb.xb2u4.t2)={tailgm1} v(xfb.xb3u1.t1)={tailgm1} v(xfb.xb3u1.t2)={tailgm1}
-+ v(xfb.xb3u2.t1)={tailgm1} v(xfb.xb3u2.t2)={tailgm1} v(xfb.xb3u3.t1)={tailgm1} v(xfb.xb3u3.t2)={tailgm1} v(xfb.xb3u4.t1)={tailgm1} v(xfb.xb3u4.t2)={tailgm1}
-+ v(xfb.xb3u5.t1)={tailgm1} v(xfb.xb3u5.t2)={tailgm1} v(xfb.xb3u6.t1)={tailgm1} v(xfb.xb3u6.t2)={tailgm1} v(xfb.xb3u7.t1)={tailgm1} v(xfb.xb3u7.t2)={tailgm1}
-+ v(xfb.xb3u8.t1)={tailgm1} v(xfb.xb3u8.t2)={tailgm1}
+.nodeset v(xin.cmc)={controlgm2} v(xdamp.cmc)={controlgm2} v(xint.cmc)={controlgm1} v(xfb.cmc)={controlgm1}
+.nodeset v(xin.xunits.xf1.t)={tailgm2} v(xin.xunits.xf2.t)={tailgm2} v(xin.xunits.xf3.t)={tailgm2} v(xin.xunits.xf4.t)={tailgm2} v(xin.xunits.xb0u1.t)={tailgm2} v(xin.xunits.xb1u1.t)={tailgm2}
++ v(xin.xunits.xb1u2.t)={tailgm2} v(xin.xunits.xb2u1.t)={tailgm2} v(xin.xunits.xb2u2.t)={tailgm2} v(xin.xunits.xb2u3.t)={tailgm2} v(xin.xunits.xb2u4.t)={tailgm2} v(xin.xunits.xb3u1.t)={tailgm2}
++ v(xin.xunits.xb3u2.t)={tailgm2} v(xin.xunits.xb3u3.t)={tailgm2} v(xin.xunits.xb3u4.t)={tailgm2} v(xin.xunits.xb3u5.t)={tailgm2} v(xin.xunits.xb3u6.t)={tailgm2} v(xin.xunits.xb3u7.t)={tailgm2}
++ v(xin.xunits.xb3u8.t)={tailgm2}
+.nodeset v(xdamp.xunits.xf1.t)={tailgm2} v(xdamp.xunits.xf2.t)={tailgm2} v(xdamp.xunits.xf3.t)={tailgm2} v(xdamp.xunits.xf4.t)={tailgm2} v(xdamp.xunits.xb0u1.t)={tailgm2} v(xdamp.xunits.xb1u1.t)={tailgm2}
++ v(xdamp.xunits.xb1u2.t)={tailgm2} v(xdamp.xunits.xb2u1.t)={tailgm2} v(xdamp.xunits.xb2u2.t)={tailgm2} v(xdamp.xunits.xb2u3.t)={tailgm2} v(xdamp.xunits.xb2u4.t)={tailgm2} v(xdamp.xunits.xb3u1.t)={tailgm2}
++ v(xdamp.xunits.xb3u2.t)={tailgm2} v(xdamp.xunits.xb3u3.t)={tailgm2} v(xdamp.xunits.xb3u4.t)={tailgm2} v(xdamp.xunits.xb3u5.t)={tailgm2} v(xdamp.xunits.xb3u6.t)={tailgm2} v(xdamp.xunits.xb3u7.t)={tailgm2}
++ v(xdamp.xunits.xb3u8.t)={tailgm2}
+* unit tails of the extracted gm1, found by their devices (make extract)
+.include build/layout/gm1_guesses_cmfb.spice
+
 
 .save v(ap) v(an) v(sap) v(san) v(bp) v(bn) v(sbp) v(sbn)
-.save v(vcm) v(cmcin) v(cmcint) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xin.xf1.t) v(xint.xf1.t1)
-.save v(xbias.ngate) v(xbias.pgate)
+.save v(xin.cmc) v(xint.cmc) v(xin.xunits.xf1.t) v(xint.xunits_xb0u1_t1)
+.save v(vdd) v(vcm) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xbias.ngate) v(xbias.pgate)
 
 .control
 set num_threads=1
 
 * settle the all-zero code, and seed later operating points from it
 op
+let supply = v(vdd)
+set supply = $&supply
+let offset = floor(1e4*((v(ap) + v(an))/2 - v(vcm)) + 0.5)/10
+echo "node A common mode at both words 0000: $&offset mV from vcm"
+let offset = floor(1e4*((v(bp) + v(bn))/2 - v(vcm)) + 0.5)/10
+echo "node B common mode at both words 0000: $&offset mV from vcm"
 let guess = v(ap)
 alterparam nodea = $&guess
 let guess = v(bp)
 alterparam nodeb = $&guess
 let guess = v(vcm)
 alterparam common = $&guess
-let guess = v(cmcin)
-alterparam controlgm2 = $&guess
-let guess = v(cmcint)
-alterparam controlgm1 = $&guess
 let guess = v(vbp)
 alterparam pbias = $&guess
 let guess = v(vbn)
@@ -117,17 +116,22 @@ let guess = v(vbcn)
 alterparam ncascode = $&guess
 let guess = v(vbcp)
 alterparam pcascode = $&guess
-let guess = v(xin.xf1.t)
-alterparam tailgm2 = $&guess
-let guess = v(xint.xf1.t1)
-alterparam tailgm1 = $&guess
 let guess = v(xbias.ngate)
 alterparam ngate = $&guess
 let guess = v(xbias.pgate)
 alterparam pgate = $&guess
+let guess = v(xin.cmc)
+alterparam controlgm2 = $&guess
+let guess = v(xint.cmc)
+alterparam controlgm1 = $&guess
+let guess = v(xin.xunits.xf1.t)
+alterparam tailgm2 = $&guess
+let guess = v(xint.xunits_xb0u1_t1)
+alterparam tailgm1 = $&guess
 reset
 
 set least = 1000
+set leastgain = 1000
 set failures = 0
 
 * g1 words at g2 0000 and 1111, then g2 words at g1 0000 and 1111
@@ -140,7 +144,7 @@ foreach sweep 1 2
   foreach other 0 15
     foreach word $words
 
-      * set the code
+      * set the code at the driver inputs
       if $sweep = 1
         let g1 = $word
         let g2 = $other
@@ -152,10 +156,12 @@ foreach sweep 1 2
       set g2bits = ""
       foreach k 3 2 1 0
         let bit = floor(g1/2^$k) - 2*floor(g1/2^($k+1))
-        alter eg1b$k gain = $&bit
+        let level = $supply*(1 - bit)
+        alter vc1$k dc = $&level
         set g1bits = "$g1bits$&bit"
         let bit = floor(g2/2^$k) - 2*floor(g2/2^($k+1))
-        alter eg2b$k gain = $&bit
+        let level = $supply*(1 - bit)
+        alter vc2$k dc = $&level
         set g2bits = "$g2bits$&bit"
       end
 
@@ -194,12 +200,18 @@ foreach sweep 1 2
           if lastlag < firstlag
             let margin = 180 + lastlag
           end
+          let lowgain = gain[0]
           let shown = floor(margin*10 + 0.5)/10
           let megahertz = floor(crossing/1e5 + 0.5)/10
-          echo "node $name g1 $g1bits g2 $g2bits: $&shown deg, crossover $&megahertz MHz"
+          let decibels = floor(lowgain*10 + 0.5)/10
+          echo "node $name g1 $g1bits g2 $g2bits: $&shown deg, crossover $&megahertz MHz, loop gain $&decibels dB at 1 kHz"
           if margin < $least
             set least = $&margin
             setcs worst = "node $name, g1 $g1bits, g2 $g2bits, crossover $&megahertz MHz"
+          end
+          if lowgain < $leastgain
+            set leastgain = $&lowgain
+            setcs weakest = "node $name, g1 $g1bits, g2 $g2bits"
           end
         else
           echo "node $name g1 $g1bits g2 $g2bits: no clean unity-gain crossing"
@@ -211,10 +223,12 @@ foreach sweep 1 2
   end
 end
 
-* report the least margin
+* report the least margin and the least low-frequency loop gain
 if $failures = 0
   echo "least margin at $worst"
   echo "phase_margin_deg = $least"
+  echo "least loop gain at $weakest"
+  echo "dc_loop_gain_db = $leastgain"
 else
   echo "no figure, loops without a clean unity-gain crossing: $failures"
 end

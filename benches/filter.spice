@@ -3,12 +3,8 @@
 .func bit(w, k) = floor(w/2^k) - 2*floor(w/2^(k+1))
 
 * code drivers
-* Each bit comes from a CMOS inverter, so the unit enables see real levels and edges.
 * The words are g1w and g2w, and change to g1next and g2next at tswitch where a bench sets them.
-.subckt codedrv in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends codedrv
+.include benches/codedrv.spice
 
 .param g1next=-1 g2next=-1 tswitch=1
 .func level(w, k) = vdd*(1-bit(w, k))
@@ -48,11 +44,14 @@ cl outp outn 0.5p
 .param guess_a={0.389+0.75*(vdd-1.2)} guess_b={0.381+0.75*(vdd-1.2)} guess_vcm={0.389+0.75*(vdd-1.2)}
 .param guess_cmc={vdd-0.5} guess_vbp={0.678+1.23*(vdd-1.2)} guess_vbn={0.323-0.33*(vdd-1.2)}
 .param guess_vbcn={0.682-0.1*(vdd-1.2)} guess_vbcp={0.407+0.45*(vdd-1.2)}
-.param guess_ngate=0.42 guess_pgate={vdd-0.452} guess_tail1=0.86 guess_tail2=0.86
+.param guess_ngate=0.42 guess_pgate={vdd-0.452} guess_tail1={vdd-0.34} guess_tail2=0.86
 .nodeset v(xdut.ap)={guess_a} v(xdut.an)={guess_a} v(xdut.bp)={guess_b} v(xdut.bn)={guess_b} v(vcm)={guess_vcm}
 .nodeset v(xdut.xgin.cmc)={guess_cmc} v(xdut.xgdamp.cmc)={guess_cmc} v(xdut.xgint.cmc)={guess_cmc} v(xdut.xgfb.cmc)={guess_cmc}
 .nodeset v(xdut.vbp)={guess_vbp} v(xdut.vbn)={guess_vbn} v(xdut.vbcn)={guess_vbcn} v(xdut.vbcp)={guess_vbcp}
 .nodeset v(xdut.xbias.ngate)={guess_ngate} v(xdut.xbias.pgate)={guess_pgate}
+
+* unit tails of the extracted gm1, found by their devices (make extract)
+.include build/layout/gm1_guesses.spice
 
 * unit tails
 .nodeset v(xdut.xgin.xunits.xf1.t)={guess_tail2} v(xdut.xgin.xunits.xf2.t)={guess_tail2} v(xdut.xgin.xunits.xf3.t)={guess_tail2} v(xdut.xgin.xunits.xf4.t)={guess_tail2} v(xdut.xgin.xunits.xb0u1.t)={guess_tail2}
@@ -63,17 +62,3 @@ cl outp outn 0.5p
 .nodeset v(xdut.xgdamp.xunits.xb1u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb1u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb2u3.t)={guess_tail2}
 .nodeset v(xdut.xgdamp.xunits.xb2u4.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u1.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u2.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u3.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u4.t)={guess_tail2}
 .nodeset v(xdut.xgdamp.xunits.xb3u5.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u6.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u7.t)={guess_tail2} v(xdut.xgdamp.xunits.xb3u8.t)={guess_tail2}
-.nodeset v(xdut.xgint.xunits.xf1.t1)={guess_tail1} v(xdut.xgint.xunits.xf1.t2)={guess_tail1} v(xdut.xgint.xunits.xf2.t1)={guess_tail1} v(xdut.xgint.xunits.xf2.t2)={guess_tail1} v(xdut.xgint.xunits.xf3.t1)={guess_tail1} v(xdut.xgint.xunits.xf3.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xf4.t1)={guess_tail1} v(xdut.xgint.xunits.xf4.t2)={guess_tail1} v(xdut.xgint.xunits.xb0u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb0u1.t2)={guess_tail1} v(xdut.xgint.xunits.xb1u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb1u1.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xb1u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb1u2.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u1.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u2.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xb2u3.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u3.t2)={guess_tail1} v(xdut.xgint.xunits.xb2u4.t1)={guess_tail1} v(xdut.xgint.xunits.xb2u4.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u1.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u1.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xb3u2.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u2.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u3.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u3.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u4.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u4.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xb3u5.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u5.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u6.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u6.t2)={guess_tail1} v(xdut.xgint.xunits.xb3u7.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u7.t2)={guess_tail1}
-.nodeset v(xdut.xgint.xunits.xb3u8.t1)={guess_tail1} v(xdut.xgint.xunits.xb3u8.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xf1.t1)={guess_tail1} v(xdut.xgfb.xunits.xf1.t2)={guess_tail1} v(xdut.xgfb.xunits.xf2.t1)={guess_tail1} v(xdut.xgfb.xunits.xf2.t2)={guess_tail1} v(xdut.xgfb.xunits.xf3.t1)={guess_tail1} v(xdut.xgfb.xunits.xf3.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xf4.t1)={guess_tail1} v(xdut.xgfb.xunits.xf4.t2)={guess_tail1} v(xdut.xgfb.xunits.xb0u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb0u1.t2)={guess_tail1} v(xdut.xgfb.xunits.xb1u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb1u1.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xb1u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb1u2.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u1.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u2.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xb2u3.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u3.t2)={guess_tail1} v(xdut.xgfb.xunits.xb2u4.t1)={guess_tail1} v(xdut.xgfb.xunits.xb2u4.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u1.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u1.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xb3u2.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u2.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u3.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u3.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u4.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u4.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xb3u5.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u5.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u6.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u6.t2)={guess_tail1} v(xdut.xgfb.xunits.xb3u7.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u7.t2)={guess_tail1}
-.nodeset v(xdut.xgfb.xunits.xb3u8.t1)={guess_tail1} v(xdut.xgfb.xunits.xb3u8.t2)={guess_tail1}

@@ -1,6 +1,5 @@
 three equal tones at f0/3, f0 and 3 f0 through the whole filter
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

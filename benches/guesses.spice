@@ -3,7 +3,7 @@
 
 .save v(xdut.ap) v(xdut.bp) v(vcm) v(xdut.xgint.cmc) v(xdut.vbp) v(xdut.vbn)
 .save v(xdut.vbcn) v(xdut.vbcp) v(xdut.xbias.ngate) v(xdut.xbias.pgate)
-.save v(xdut.xgint.xunits.xf1.t1) v(xdut.xgin.xunits.xf1.t)
+.save v(xdut.xgint.xunits_xb0u1_t1) v(xdut.xgin.xunits.xf1.t)
 
 .control
 set num_threads=1
@@ -33,7 +33,7 @@ let guess_ngate = v(xdut.xbias.ngate)
 alterparam guess_ngate = $&guess_ngate
 let guess_pgate = v(xdut.xbias.pgate)
 alterparam guess_pgate = $&guess_pgate
-let guess_tail1 = v(xdut.xgint.xunits.xf1.t1)
+let guess_tail1 = v(xdut.xgint.xunits_xb0u1_t1)
 alterparam guess_tail1 = $&guess_tail1
 let guess_tail2 = v(xdut.xgin.xunits.xf1.t)
 alterparam guess_tail2 = $&guess_tail2

@@ -1,6 +1,5 @@
 output offset with both words 0000
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

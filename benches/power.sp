@@ -1,6 +1,5 @@
 supply power with both words 1111
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

@@ -1,6 +1,5 @@
 ringdown after an input pulse at g1 word 1111, g2 word 0000
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

@@ -1,6 +1,5 @@
 f0 over every g1 word at g2 word 1000
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

@@ -1,6 +1,5 @@
 tuning range at g2 word 1000
 
-.include cells/gm1.spice
 .include cells/gm2.spice
 .include cells/biquad.spice
 .include benches/filter.spice

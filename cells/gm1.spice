@@ -34,13 +34,6 @@ xb3u8 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 * cmc diode from the unit's own cmc device, so narrow-width effects track
 xmd cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8   ; eight gm1 unit cmc devices at 2.75 uA
 
-* estimated wire loads of the unit array
-xwo1 outp vss cparasitic c=20f
-xwo2 outn vss cparasitic c=20f
-xwi1 inp vss cparasitic c=10f
-xwi2 inn vss cparasitic c=10f
-xwc cmc vss cparasitic c=30f
-
 .ends gm1_array
 
 * gm1 transconductor, the unit array and one CMFB for all 19 units

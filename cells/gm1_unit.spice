@@ -56,10 +56,4 @@ xml2 l2 vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=3            ; as xml1
 xmk1 l1 cmc vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1     ; short, keeps the cmc line light
 xmk2 l2 cmc vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1          ; as xmk1
 
-* estimated wire loads
-xwo1 outp vss cparasitic c=4f
-xwo2 outn vss cparasitic c=4f
-xwf1 fp vss cparasitic c=2f
-xwf2 fn vss cparasitic c=2f
-
 .ends gm1_unit

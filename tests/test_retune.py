@@ -51,6 +51,26 @@ class Settling(unittest.TestCase):
         with self.assertRaises(retune.RecordError):
             retune.settling(time, value, 300e-9, 900e-9, 5e-3)
 
+    def test_period_mean_removes_the_tone(self):
+        time = np.arange(0, 1000e-9, 0.1e-9)
+        value = 0.39 + 4e-3 * np.sin(2 * np.pi * 50e6 * time)
+        mean = retune.period_mean(time, value, 1 / 50e6)
+        self.assertLess(np.ptp(mean[time > 100e-9]), 0.1e-3)
+        self.assertAlmostEqual(mean[-1], 0.39, delta=0.05e-3)
+
+    def test_ripple_hides_settling_until_averaged(self):
+        time, value = step(0.39, 0.39, 20e-9, kick=-0.1)
+        value = value + 5.5e-3 * np.sin(2 * np.pi * 50e6 * time)
+        with self.assertRaises(retune.RecordError):
+            retune.settling(time, value, 300e-9, 800e-9, 5e-3)
+        settle = retune.settling(time, retune.period_mean(time, value, 20e-9), 300e-9, 800e-9, 5e-3)
+        self.assertLess(settle, 100e-9)
+
+    def test_period_mean_needs_a_uniform_step(self):
+        time = np.array([0, 1e-9, 3e-9, 4e-9, 6e-9])
+        with self.assertRaises(retune.RecordError):
+            retune.period_mean(time, np.zeros(5), 2e-9)
+
     def test_missing_record_fails(self):
         with self.assertRaises(retune.RecordError):
             retune.load(os.path.join(HERE, "cases", "no_such_record.txt"))

@@ -73,7 +73,7 @@ def report(stats, command, stamp):
         "Output offset with both words 0000, mismatch samples at tt",
         "",
         f"command: {command}",
-        f"run: {stamp:%Y-%m-%d %H:%M} UTC, on the schematic",
+        f"run: {stamp:%Y-%m-%d %H:%M} UTC, gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic",
         f"samples: {stats['samples']}",
         f"mean: {stats['mean_mv']:.3f} mV",
         f"sigma: {stats['sigma_mv']:.3f} mV",
