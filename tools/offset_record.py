@@ -97,8 +97,10 @@ def main():
     command = ["signoff", "sim", "signoff/biquad.toml", "offset", "--corner", "tt",
                "--samples", str(args.samples), "--out", args.out]
     print(f"offset: {' '.join(command)}", flush=True)
+    # signoff sim exits 1 when the row is missed, which the record keeps; every sample's figure is
+    # still required below
     result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise SystemExit(f"offset: signoff sim exited with {result.returncode}")
 
     # read every sample's figure
