@@ -15,15 +15,28 @@ tens of millivolts for such an error. The fix is in the bias generator. vbn
 comes from a replica of two g1 half circuits with their pairs on vcm and the
 sink drain at the folding-node voltage, so the sink copies twice the real tail
 current at the real drain voltages (ratio 2.00 to 2.02 over the corners). Node
-A and node B now sit within 1 to 8 mV of vcm at typical. The CMFB carries a
-bleed current into its sense diode, which halves its gain.
+A and node B now sit within 1 to 8 mV of vcm at typical.
 
-The cmfb bench shows the cost of that low gain. The loops cross at 9 to 21 MHz
-with 101 to 121 degrees of margin, and their DC loop gain is only 16 to 20 dB,
-so nodes A and B sit 20 mV and 32 mV below vcm at slow. Scaling the measured
-loop by a flat factor of 2 would still leave 81 degrees, so the next revision
-should raise the gain, for example with a larger cmc share of the unit loads.
-Node B, with a single CMFB, is the weakest loop at every corner.
+The first CMFB carried a bleed current into its sense diode, which halved its
+gain. Its loops crossed at 9 to 21 MHz with 101 to 121 degrees of margin but
+only 16 to 20 dB of DC loop gain, so nodes A and B sat 20 mV and 32 mV below
+vcm at slow. The bleed is removed and the cmc mirror is four times the sense
+diode, so the cmc current range is now 0 to 2 times its nominal value. The
+mirror devices are 0.5 um long, because at 1 um the sense node's pole cost
+about 10 degrees. The gain rose by about 6 dB at every corner, to 21 to 27 dB,
+with 85 to 90 degrees of margin and nodes A and B within 4 and 10 mV of vcm at
+slow (cmfb bench, development runs on the present g1 unit). The 30 dB aimed
+for is not reached. Raising the CMFB gain by a further 12.7 dB gave 29 to 33
+dB but only 40 to 68 degrees of margin, because the crossover moved to 92 to
+100 MHz, where the loop already lags by 120 to 130 degrees whatever the CMFB
+does. A lag network at the sense node would need several picofarads, because
+that node is a 1/gm node. The DC gain is held down by the units' common-mode
+output conductance (per side and 19 units at tt: 20.9 uS for the g1 array,
+5.0 uS for the g2 array). A g1 unit with boosted cascodes (see below) gave
+node B 65 dB of loop gain, while node A stayed at 28 dB because of the two g2
+arrays. Boosters copied into the g2 unit cut its array's conductance to 0.8 uS,
+but then the operating points of the cmfb bench fell to gmin stepping, so they
+were not kept.
 
 Narrow cmc devices in the g2 unit
 ---------------------------------
@@ -119,11 +132,348 @@ gmin stepping, and the bench takes about 3 minutes at each corner.
 Common-mode kick at a code change
 ---------------------------------
 
-The retune run (``make retune``, record in runs/retune_tt.txt) changes both
-words from 0111 to 1000 under a 50 MHz tone. Nodes A and B dip by 83 mV and
-85 mV and settle within 5 mV in about 30 ns. The parking switches hold the
-idle pair's sources at ground, so a unit that turns on must first charge its
-pair sources from 0 to about 0.85 V from its own tail, and the folding nodes
-lose that current meanwhile. Parking the idle sources near their operating
-voltage, or steering the tail into the dummy pair without grounding it, would
-remove most of the kick. No row of the specification bounds the excursion yet.
+The retune run (``make retune``) changes both words from 0111 to 1000 under a
+50 MHz tone. With grounded parking switches in both unit types, nodes A and B
+dipped by 83 mV and 85 mV and settled within 5 mV in about 30 ns at tt. A
+unit that turns on must first charge its pair sources from 0 to about 0.85 V
+from its own tail, and the folding nodes lose that current meanwhile.
+
+A keeper on each idle source was tried in the g2 unit: a 0.15/80 um PMOS on
+vbp that supplies about 3.5 nA, so the idle source sits near 0.68 V. At a
+code change the pair that turns off discharges its source into the folding
+nodes while the other pair charges its own, and the two charges nearly cancel.
+With keepers in both unit types a development run at tt gave dips of 8 and
+10 mV, settled in 2.4 ns, and with keepers in the g2 unit alone 57 and 86 mV.
+The idle pairs added 0.7 to 1.1 % to G at word 0000. A single long device was
+used because two in series left a middle node that sent every cold operating
+point to gmin stepping.
+
+The keepers are not in the circuit. Their 3.5 nA sources made every transient
+and operating point of the filter 2 to 4 times slower (the steps bench took
+4,086 s at typical, the bandwidth bench 260 s a run), which the CPU budget of
+the sign-off run cannot carry, so the g2 unit was returned to its grounded
+parking switches. The dip stays open until a keeper is found that ngspice
+solves quickly, for example a wider device at a few hundred nA with the G
+error that it adds taken into the unit's size.
+
+On the extracted gm1 the dip is larger, because the drawn pair sources carry
+their wiring too: 111.5 mV at node A and 135.2 mV at node B at tt, 90.5 and
+120.8 mV at slow (runs/retune_tt.txt and runs/retune_slow.txt, 23:28 UTC and
+later). The tone now leaves a ripple of about 9 mVpp on node A's common mode,
+since the drawn gm1 is not perfectly symmetric, so the retune record first
+failed its own check that the common mode has stopped moving: it compared
+two 50 ns halves of a 100 ns window, 2.5 tone periods each. The window is
+now ten tone periods, and the settling time is taken on the mean over one
+tone period (24.4 and 26.9 ns at tt).
+
+Integrator at the crossed passive corners
+-----------------------------------------
+
+The present integrator misses two rows at the crossed passive corners. At
+slow_bcs the loop at g1 1111, g2 0000 rings with a decay ratio of 0.98, and at
+fast_wcs the narrowest bandwidth is 9.19 MHz (sign-off run of 14:47 UTC,
+before the changes below). The g1 unit has 36 to 40 dB of gain, and its
+transconductance lags by 70 to 87 mrad at 50 MHz over the five corners (48 to
+61 mrad at the folding node, about 27 mrad from the pair's gate-source
+capacitance through the degeneration). The rppd in series with C1 and C2 adds
+about 73 mrad of lead at tt, but that lead follows the resistor and MIM
+corners while the lag barely moves with the transistors, so the residual has
+opposite signs at slow_bcs and fast_wcs. Seven redesigns of the unit were run
+on the schematic (development runs with the unit characterisation deck
+tools/unit/unit.py and the bandwidth and ringdown benches), and none is in
+the circuit yet:
+
+1. A PMOS-pair gain booster on each folding node. The booster pair's drain
+   sits at the cascode gate, so it keeps only 0.14 V at tt and leaves
+   saturation at fast. Booster gain 12 to 18 dB, folding-node lag still 30 to
+   45 mrad. Dropped.
+2. A common-gate booster (NMOS on vbcn with its source on the folding node,
+   PMOS mirror to the cascode gate). Unit gain 55 to 59 dB at all five
+   corners, but the common-gate input draws signal current from the folding
+   node, so 12 to 28 mrad of lag remain, and the booster's finite speed turns
+   the folding-node capacitance into a negative output conductance (-0.1 to
+   -0.9 uS a unit at 50 to 100 MHz).
+3. A lead from capacitance across the degeneration. It follows the rppd and
+   capacitor corners, so the unit's phase at 50 MHz still spread from -19 to
+   +9 mrad, and the lead rolls off above 50 MHz.
+4. Attempts 2 and 3 together, without the series rppd of C1 and C2. The loop
+   oscillated at slow_bcs (decay ratio 7.2) and the narrowest bandwidth fell
+   to 3.85 MHz at fast_wcs, because the net lag at 100 MHz was far larger than
+   at 50 MHz.
+5. A smaller pair (6/0.25 um) and a 229 ohm series rppd. Decay ratio 0.80 at
+   slow_bcs, because the booster's speed followed its bias current (0.42 to
+   1.27 uA over the corners).
+6. A booster current held by a long sink on vbcn, nearly constant over the
+   corners, and the lead moved into the unit (a 12.6 kohm rppd with a gate
+   capacitor to vdd on each output). Every row at the five locked corners was
+   met: decay ratio 0.13 to 0.34, narrowest bandwidth 6.1 to 7.1 MHz, widest
+   21.6 to 26.9 MHz, f0 16.8 to 108 MHz, THD -57.2 dBc at slow, 3.17 mW. The
+   crossings failed. At fast and 1.08 V the loop oscillated (decay ratio
+   1.08) and at slow and 85 C it reached 0.52, because vcm (0.367 and
+   0.328 V) leaves no room for a saturated sink and cascode and the cascode
+   falls to 0.1 V. At fast and -40 C the narrowest bandwidth was 8.98 MHz,
+   because the booster is faster there and the fixed lead over-corrects.
+7. As 6, with the sink narrowed so the booster current leaves GM_INT's common
+   mode within the CMFB's range. The output offset rose to 21.4 mV at 3 sigma
+   over 30 samples, against 12.95 mV before. Switching the mismatch off device
+   by device (40 draws at tt on the unit alone) put the booster first (190 nA
+   of the unit's 299 nA output offset current, its PMOS mirror at 0.3/0.18 um
+   alone 149 nA), then the sinks (143 nA) and the smaller pair (119 nA). The
+   cmfb bench also ran out of its 10 minutes, because it has no starting
+   guesses for the 152 booster nodes.
+
+The unit stays as it was while the next revision takes the boosted cascode
+of attempt 7 further. It needs a booster mirror of larger area whose pole
+stays near 1 GHz, headroom for the NMOS stack at 1.08 V (for example the pair
+wells tied to their sources, which lowers vcm's floor), and starting guesses
+that reach the extracted gm1. The two rows stand in signoff/pending with
+these figures.
+
+Crossings of the present circuit
+--------------------------------
+
+Each block's shortest bench was run once at the four crossings of the
+specification's ranges that the locked corners leave out (``signoff sim
+signoff/biquad.toml BENCH --corner C --at X``, runs of 2026-12-23 19:20 UTC,
+with the CMFB and g2 unit of this revision):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - startup (us)
+     - narrowest bandwidth (MHz)
+     - decay ratio
+     - CMFB margin (deg)
+   * - slow at 85 C
+     - 1.02
+     - 8.84, missed
+     - 0.048
+     - 86.9
+   * - slow at 1.32 V
+     - 0.85
+     - 8.10, missed
+     - 0.068
+     - not finished
+   * - fast at 1.08 V
+     - 0.46
+     - 8.41, missed
+     - 0.42
+     - 92.2
+   * - fast at -40 C
+     - 0.39
+     - 6.90
+     - 0.67, missed
+     - 83.3
+
+The ringdown bench at the fast corner, -40 C and 1.08 V gave a decay ratio of
+0.9975, close to a sustained oscillation. Every miss is a row of the
+project's own configuration and stands in signoff/pending. The widest
+bandwidth held at every crossing (22.1 to 28.3 MHz). The causes are those of
+the locked-corner misses above.
+
+The table is of the schematic. On the extracted gm1 only the crossing rows of
+signoff/biquad.toml were run again, in the sign-off run of 22:22 UTC: the
+three bandwidth crossings are met (6.93 MHz at slow and 85 C, 6.60 MHz at
+fast and 1.08 V, 6.39 MHz at slow and 1.32 V), because the added lag narrows
+them, and the decay
+ratio at the fast corner and -40 C rose to 1.324 at 1.08 V and 0.907 at
+1.32 V. The start-up and CMFB benches were not run again at the crossings.
+
+Wiring of the drawn unit
+------------------------
+
+The first extraction of the drawn g1 unit found 26 fF of wiring on each
+folding node against the schematic's 2 fF, because every net ran on a
+full-height metal4 spine beside other signal spines. The rows were reordered
+so that the sinks, the NMOS cascodes and the input row are neighbours, each
+signal spine lies between supply or bias spines, and the inputs and outputs
+leave the unit on metal5 lines across each array row. The folding nodes still
+carry 21 to 23 fF and the outputs 12 to 14 fF (``signoff extract`` on the unit
+alone, capacitance only), about ten times the estimate, and the whole gm1
+adds 290 to 390 fF to each of its inputs and outputs against about 100 fF
+estimated. The extracted gm1 was returned to the filter with this wiring
+(next note); bringing it down is left to the next revision of the unit.
+
+The extracted gm1 in the filter
+-------------------------------
+
+LVS of gm1 matched once the estimated wire loads (kit subcircuit
+cparasitic) left the schematics of gm1_unit and gm1_array, and gm1 became a
+leaf cell of signoff/biquad.toml with its layout, so every bench simulates
+both gm1 instances from the extraction. Three failures were met on the way.
+
+Run time. Magic writes every gate finger as a transistor of its own: 1,657 in
+gm1 against 550 devices of the schematic. The power deck of the filter took
+68 s in ngspice against 21 s on the schematic. tools/merge_fingers.py merges
+the fingers of each device back into one multi-finger transistor (same model,
+length, gate, bulk and pair of diffusion nets; widths, finger counts and each
+net's diffusion area and perimeter summed), which the kit's PSP wrapper
+takes as it is. The same deck then took 29 s and gave 3.09404 mW against
+3.09402 mW (ngspice alone on the deck of ``signoff sim ... power --corner
+tt``). signoff/biquad.toml names the merged netlist as gm1's extracted view;
+signoff/gm1.toml keeps Magic's own.
+
+Operating points. The benches gave Newton a start on every unit tail of the
+schematic, by hierarchical name. The extraction names a unit's inner nets by
+their place in the layout (only the bit 0 unit's nets keep schematic names),
+so those starts were lost, and the first runs on the extracted gm1 ran out of
+time: function at tt (10 min), five of ten steps samples at tt (15 min),
+distortion at slow (10 min) and tuning at slow_bcs (6 min), each operating
+point falling through gmin and source stepping to the transient fallback.
+tools/gm1_guesses.py finds the 38 tails by their devices (the drain of a
+PMOS on vbp whose other users are the steering switches) and writes a
+.nodeset line for each, which the fixture includes. Tuning at slow_bcs then
+took 57 s. The cmfb bench still timed out at every corner. With KLU its first
+operating point found nodes of the extracted gm1 singular and failed every
+stepping; with the default solver it converged only through gmin stepping,
+about 60 s for each of its 120 ac analyses at slow_bcs. The cause was its
+starting guess of 0.83 V on every gm2 pair source, written when the g2 unit
+held its idle sources up with keepers: with the keepers gone, half of those
+sources sit at ground through their parking switches. Without that guess the
+first operating point converges directly in 7.5 s (ngspice alone on the
+bench's deck), and the bench runs on the default solver.
+
+Residual lag. The folding nodes carry about 20 fF more than the schematic,
+which lowers the folding-node pole and adds lag to every g1 unit, so the
+loop's damping falls at every corner. In the run ``signoff run
+signoff/biquad.toml`` of 2026-12-23 22:22 UTC the narrowest bandwidth is now met everywhere (3.55 to 7.61 MHz,
+fast_wcs the widest, against 9.19 MHz on the schematic), and so are the three
+bandwidth crossings, but the decay ratio at g1 1111, g2 0000 rose to 0.554 at
+fast and 1.566 at slow_bcs, where the loop oscillates, and to 1.324 and 0.907
+at the fast corner and -40 C (1.08 and 1.32 V). The offset over the 30 locked
+samples is 17.38 mV at 3 sigma.
+
+Attempt 8, a series element that follows the transistors. An NMOS in triode
+with its gate on vdd took the place of each series rppd of C1 and C2, so that
+the lead would follow the transistors rather than the resistor corner.
+Development runs of 2026-12-23 21:40 to 22:20 UTC, of the AC response at g2 0000 (bandwidth at g1 words 7 and
+15, the sign of the phase slope telling a growing ring from a decaying one)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series element
+     - tt
+     - fast_wcs
+     - slow_bcs
+     - fast
+     - slow
+   * - rppd 1.6 kohm (the circuit)
+     - 6.08 / 4.45
+     - 7.33 / 7.75
+     - 4.15 / growing
+     - 6.47 / 3.17
+     - 5.33 / 4.16
+   * - rppd 3.2 kohm
+     - 11.6 / 17.7
+     - 13.1 / 22.9
+     - 9.33 / 10.4
+     -
+     -
+   * - NMOS 2/0.5 um
+     - 5.68 / 3.55
+     - 6.79 / 6.55
+     - 3.87 / growing
+     - 6.92 / 3.88
+     - 4.20 / 2.50
+   * - NMOS 1/0.3 um
+     - 8.03 / 8.95
+     - 8.61 / 11.2
+     - 7.15 / 5.61
+     - 9.04 / 8.58
+     - 7.03 / 8.23
+
+Bandwidths in MHz at g1 words 7 / 15. The NMOS follows the transistors, but
+its resistance falls when cold (the mobility rises), while the cold slow
+corners need the most lead, and it rises on a low supply and when hot, where
+the units also lose the most gain. With 1/0.3 um the bandwidth at slow and
+85 C reached 10.1 to 19.2 MHz and at fast and 1.08 V 10.7 to 12.4 MHz over
+g1 words 5 to 15. No
+size holds both the decay ratio at slow_bcs and the narrowest bandwidth at
+fast_wcs and the hot crossings: the spread between the corners comes from the
+units' loss (36 to 40 dB of gain, least when hot) and from a lag that is
+about twice what any series element can track. The rppd of 1.6 kohm stays.
+The rows stand in signoff/pending with these figures; the unit itself must
+gain at least 55 dB and a folding-node pole of at least 1.5 GHz, with less
+folding-node wiring, as the architecture's budgets ask.
+
+Layout generator traps
+----------------------
+
+- The kit's transistor generator with its guard ring and without the bottom
+  gate contact fails pSD.i and pSD.j, so the devices are drawn without guard
+  rings, with gate contacts on top only and the script's own tap stripes.
+- Fingers narrower than 1 um with source and drain vias fail M1.d, M2.b and
+  V1.b inside the generator's cell, so their via sits on a metal1 extension
+  below the diffusion.
+- Fingers shorter than 0.2 um with separate gates collide (M1.b), so such
+  fingers share one gate net.
+- Magic writes no EXTBlock (111/0) for rppd, and the resistor lost its pSD
+  once the unit was placed inside gm1. The script writes a one-rectangle GDS
+  cell with both layers and reads it back read-only over each resistor.
+- The cap_cmim cell's fixed bounding box becomes a 189/4 boundary, and 38 of
+  them in the flattened GDS stopped Magic's GDS read, so the property is
+  removed. The MIM's top plate needs at least about 1.55 um for its via.
+- Magic refuses "/" in labels, and netgen names the inner nets of only one
+  unit in the extracted netlist, so starting guesses on unit tails cannot
+  reach the extracted gm1.
+- LVS refuses the estimated wire loads (kit subcircuit cparasitic) of the
+  schematic as ideal elements. It matches on copies of the schematics
+  without them (``signoff run build/layout/split.toml --only drc,lvs``, a
+  configuration outside the project), and the lines leave the schematic when
+  the extracted gm1 is returned to the filter.
+
+CPU time of the sign-off run
+----------------------------
+
+CI must finish within 30 minutes on 8 cores, about 13,000 CPU seconds for
+both configurations. The run ``signoff run signoff/biquad.toml`` of
+2026-12-23 14:47 UTC, at the five locked corners on the schematic, took
+12 min 47 s and 5,400 CPU seconds (``time``, user). The seconds of each bench
+below add up each ngspice run from its deck to its last output file, with
+the other runs of that sign-off sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - offset (30 samples at tt)
+     - 30
+     - 1,108
+   * - steps (10 samples at tt)
+     - 10
+     - 1,006
+   * - function
+     - 5
+     - 963
+   * - cmfb
+     - 5
+     - 932
+   * - distortion
+     - 5
+     - 797
+   * - ringdown
+     - 5
+     - 426
+   * - bandwidth
+     - 5
+     - 291
+   * - tuning
+     - 5
+     - 132
+   * - noise (tt)
+     - 1
+     - 71
+   * - power (tt)
+     - 1
+     - 21
+   * - startup
+     - 5
+     - 5
+   * - all
+     - 77
+     - 5,752

@@ -1,31 +1,70 @@
 """Results table of the README from a sign-off run."""
 
-import csv
 import datetime
+import json
 import os
 import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = os.path.join(ROOT, "build", "signoff", "biquad", "spec")
+RUNS = os.path.join(ROOT, "build", "signoff")
 README = os.path.join(ROOT, "README.md")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
+def verdict(name):
+    """Verdict of the last whole run of one configuration, from its report."""
+    path = os.path.join(RUNS, name, "report.json")
+    if not os.path.isfile(path):
+        raise SystemExit(f"results: {path} is missing, run make signoff first")
+    try:
+        report = json.load(open(path))
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"results: {path} is not JSON: {error}")
+    if report.get("not_run"):
+        raise SystemExit(f"results: the run of {name} left checks out ({report['not_run']}); run it whole")
+    if report.get("verdict") not in ("PASS", "OPEN", "FAIL"):
+        raise SystemExit(f"results: {path} has no verdict")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return report["verdict"], stamp, report.get("figures", {})
+
+
+def table(name):
+    path = os.path.join(RUNS, name, "spec", "table.md")
+    if not os.path.isfile(path):
+        raise SystemExit(f"results: {path} is missing, run make signoff first")
+    rows = open(path).read().strip()
+    if not rows:
+        raise SystemExit(f"results: {path} is empty")
+    return rows
+
+
 def main():
-    table = os.path.join(SPEC, "table.md")
-    if not os.path.isfile(table):
-        raise SystemExit(f"results: {table} is missing, run make signoff first")
-    rows = open(table).read().strip()
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(table), datetime.timezone.utc)
+    biquad, biquad_stamp, _ = verdict("biquad")
+    gm1, gm1_stamp, figures = verdict("gm1")
+    if "gm1.area_um2" not in figures:
+        raise SystemExit("results: the gm1 report has no figure gm1.area_um2 from its LVS")
+    area = float(figures["gm1.area_um2"])
     block = "\n".join([
         BEGIN,
-        f"The table comes from the run `signoff run signoff/biquad.toml` of "
-        f"{stamp:%Y-%m-%d %H:%M} UTC, on the schematic with estimated wire loads at the tt, slow and fast "
-        f"corners (tools/results.py writes it from build/signoff/biquad/spec/table.md). A row that is not "
-        f"measured has no bench yet, or its bench did not finish, and stands in signoff/pending.",
+        f"The tables come from the runs `signoff run signoff/biquad.toml` of {biquad_stamp:%Y-%m-%d %H:%M} UTC "
+        f"(verdict SIGNOFF {biquad}) and `signoff run signoff/gm1.toml` of {gm1_stamp:%Y-%m-%d %H:%M} UTC "
+        f"(verdict SIGNOFF {gm1}), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the "
+        f"project's crossing rows. Both gm1 instances of the filter are simulated from the extracted layout "
+        f"(Magic's netlist with its fingers merged); bias, buffer, cmfb in gm2 and the g2 units are "
+        f"schematics with estimated wire loads, and each row's last column says which. tools/results.py "
+        f"writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands "
+        f"in signoff/pending.",
         "",
-        rows,
+        "The filter, signoff/biquad.toml:",
+        "",
+        table("biquad"),
+        "",
+        "gm1 alone, signoff/gm1.toml:",
+        "",
+        table("gm1"),
+        "",
+        f"Area of the drawn gm1 from the LVS of the same run (gm1.area_um2): {area:,.0f} um2.",
         END,
     ])
     text = open(README).read()
@@ -34,7 +73,7 @@ def main():
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
     with open(README, "w") as handle:
         handle.write(text)
-    print(f"results: README.md table from {table}")
+    print("results: README.md tables from build/signoff/biquad and build/signoff/gm1")
 
 
 if __name__ == "__main__":

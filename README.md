@@ -78,7 +78,8 @@ The table comes from the run `signoff run signoff/biquad.toml` of 2026-12-23 09:
 You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
 `$PDK_ROOT/ihp-sg13g2`, Python 3 with the packages of requirements.txt
 (`python3 -m pip install -r requirements.txt`), GNU make, and the sign-off
-command `signoff`, which the project needs for every check. Only a last line
+command `signoff`, which the project needs for every check. The layout needs
+Magic and KLayout's Python module, and the logic bench Icarus Verilog. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which lists what is not met
 or not built yet.
@@ -95,18 +96,88 @@ on the schematic on 2026-12-23.
 
 ![response over the g1 words at typical](doc/response_tt.png)
 
+## Layout
+
+gm1, the integrator's transconductor (19 g1 units, the cmc diode and its
+CMFB), is drawn by the Magic script layout/gm1.tcl from the PDK's device
+generators. To build it, run
+
+    make layout
+
+which writes build/layout/gm1.gds with its cells gm1_unit and cmfb, and then
+checks the placement on the GDS (tools/placement.py): the centroid of every
+bit group must lie within 0.05 um of the array's centre, and dummy units or
+strips must close every edge. The units are placed common-centroid in three
+rows of seven slots, with the bit 0 unit in the centre and every group
+point-symmetric about it:
+
+```
+  d   b3  f   b2  f   b3  b3
+  b3  b2  b1  b0  b1  b2  b3
+  b3  b3  f   b2  f   b3  d
+```
+
+Here f is a unit of the fixed section, bK a unit of bit K and d a dummy unit.
+The CMFB and the cmc diode are placed beside the top right corner. The
+matched devices of each unit (pair and dummy pair, sinks, tails and loads)
+are interdigitated. gm1 has its own configuration, signoff/gm1.toml, with DRC,
+LVS, extraction and the CMFB stability of gm1 alone, on the netlist that
+Magic extracts. The filter simulates both gm1 instances from that extraction:
+`make extract` writes it through `signoff extract`, merges each transistor's
+fingers into one multi-finger device (tools/merge_fingers.py; Magic writes
+1,657 finger devices, merged into 550, which halves the time of a run) and
+writes the starting guesses of the 38 unit tails, which the benches include
+(tools/gm1_guesses.py). signoff/biquad.toml names the merged netlist as gm1's
+extracted view, and no bench includes gm1's schematic. The picture is written by
+`$PYTHON_EXE tools/layout_png.py build/layout/gm1.gds doc/gm1_layout.png` from the built GDS.
+
+![gm1 layout](doc/gm1_layout.png)
+
+## Logic
+
+tune_reg (rtl/tune_reg.sv) loads the two code words into the filter. load
+passes a two-flop synchroniser, and on its rising edge both words are copied
+into g1 and g2 on one clock edge, so the filter never sees a mixed code.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock, 50 MHz in the benches |
+| rst_n | in | asynchronous reset, active low |
+| load | in | copy request, asynchronous to clk |
+| g1_in[3:0], g2_in[3:0] | in | new words |
+| g1[3:0], g2[3:0] | out | code words to biquad |
+
+load must stay high for at least two clock periods plus setup, and low for as
+long again before the next load. Both words must stay stable from the rise of
+load until four clock periods later. Reset gives g1 0111 and g2 1000. The
+synchroniser and edge-detect flops reset to 1, so a load held high through the
+release of reset is copied only after it has been seen low.
+
+`python3 tools/logic_bench.py` compiles and runs the self-checking testbench
+(tb/tune_reg_tb.sv, against a reference model, with load changing
+asynchronously to clk) and the reset test (tb/tune_reg_reset_tb.sv) in Icarus,
+and prints the failed checks and the output bits still unknown after reset.
+The sign-off runs it as the logic bench. The stock OpenROAD flow of tune_reg
+and the top cell that joins its netlist to biquad are not built yet, and stand
+in signoff/pending.
+
+## Tests
+
 To run the tests, run
 
     make check
 
-which runs the unit tests of the measurement scripts, an operating point of
-the whole filter, and `signoff run signoff/biquad.toml` over every bench at the
-typical, slow and fast corners, and then prints signoff/pending. The whole
-run of 2026-12-23 09:58 UTC took about 10 minutes on 8 cores in a clean clone.
+which builds and extracts the layout, runs the unit tests of the measurement
+scripts, of the placement check and of the extraction tools, an operating
+point of the whole filter, and then
+`signoff run` on signoff/biquad.toml and signoff/gm1.toml at the five locked
+corners, and prints signoff/pending. RUNTIME_LINE
 
-`make retune` changes both words from 0111 to 1000 under a running 50 MHz tone
-and records the common-mode excursion of nodes A and B and their settling time
-in runs/retune_tt.txt.
+`make retune CORNER=tt` changes both words from 0111 to 1000 under a running
+50 MHz tone and records the common-mode excursion of nodes A and B and their
+settling time in runs/retune_tt.txt (runs/retune_slow.txt for the slow
+corner). `make offset` runs the offset bench over 200 mismatch samples at tt
+and records the 3 sigma offset and the spread in runs/offset_tt.txt.
 
 ## Documents
 
