@@ -64,3 +64,4 @@ extract: layout
 	$(PYTHON) tools/merge_fingers.py build/extracted/gm1.spice build/layout/gm1_merged.spice
 	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses.spice xdut.xgint,xdut.xgfb guess_tail1
 	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses_cmfb.spice xint,xfb tailgm1
+	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses_gm1.spice xdut,xfb guess_tail

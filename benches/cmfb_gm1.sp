@@ -50,6 +50,11 @@ xnodes ap an bp bn 0 biquad_nodes
 .nodeset v(xdut.cmc)={guess_cmc} v(xfb.cmc)={guess_cmc}
 .nodeset v(xbias.ngate)=0.42 v(xbias.pgate)={vdd-0.452}
 
+* unit tails of the extracted gm1, found by their devices (make extract)
+* Without them every operating point at slow went through gmin stepping.
+.param guess_tail={vdd-0.34}
+.include build/layout/gm1_guesses_gm1.spice
+
 .save v(bp) v(bn) v(sbp) v(sbn) v(vdd)
 
 .control

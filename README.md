@@ -157,8 +157,17 @@ release of reset is copied only after it has been seen low.
 (tb/tune_reg_tb.sv, against a reference model, with load changing
 asynchronously to clk) and the reset test (tb/tune_reg_reset_tb.sv) in Icarus,
 and prints the failed checks and the output bits still unknown after reset.
-The sign-off runs it as the logic bench. The stock OpenROAD flow of tune_reg
-and the top cell that joins its netlist to biquad are not built yet, and stand
+The sign-off runs it as the logic bench.
+
+`python3 tools/flow_bench.py` takes tune_reg through the stock
+OpenROAD-flow-scripts flow of the ihp-sg13g2 platform (flow/tune_reg/, a 20 ns
+clock, both the slow and the fast library repaired, 5 % derate) into
+build/flow, and prints the worst setup and hold slack over the two corners
+and the detailed-route violations. The sign-off runs it as the flow bench. The
+block is 100 by 100 um with 54 standard cells. Its inputs are asynchronous to
+clk, so each is bounded to one clock period with no hold check, and g1 and g2
+are bounded the same way, because the filter takes them as static levels. The
+top cell that joins tune_reg's netlist to biquad is not built yet, and stands
 in signoff/pending.
 
 ## Tests
