@@ -429,51 +429,90 @@ CPU time of the sign-off run
 ----------------------------
 
 CI must finish within 30 minutes on 8 cores, about 13,000 CPU seconds for
-both configurations. The run ``signoff run signoff/biquad.toml`` of
-2026-12-23 14:47 UTC, at the five locked corners on the schematic, took
-12 min 47 s and 5,400 CPU seconds (``time``, user). The seconds of each bench
-below add up each ngspice run from its deck to its last output file, with
-the other runs of that sign-off sharing the machine.
+both configurations. The seconds of each bench below add up each run from its
+deck to its last output file, with the other runs of that sign-off sharing the
+machine. The first column of seconds is the run ``signoff run
+signoff/biquad.toml`` of 2026-12-23 14:47 UTC, on the schematic at the five
+locked corners (12 min 47 s, 5,400 CPU seconds by ``time``). The second is the
+clean-clone run of ``.ci/run`` of 2026-12-24 00:28 UTC, on the extracted gm1,
+with the crossing rows, the logic and flow benches and gm1's own
+configuration running beside the filter's (26 min 35 s, 11,578 CPU seconds
+by ``time``; the per-bench seconds add up to more, because the runs shared
+the cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Seconds
+     - Runs (schematic / extracted)
+     - Seconds, schematic
+     - Seconds, extracted gm1
    * - offset (30 samples at tt)
      - 30
      - 1,108
+     - 1,819
    * - steps (10 samples at tt)
      - 10
      - 1,006
+     - 2,075
    * - function
      - 5
      - 963
+     - 1,169
    * - cmfb
      - 5
      - 932
+     - 2,408
    * - distortion
      - 5
      - 797
+     - 1,521
    * - ringdown
-     - 5
+     - 5 / 7
      - 426
+     - 863
    * - bandwidth
-     - 5
+     - 5 / 8
      - 291
+     - 1,000
    * - tuning
      - 5
      - 132
+     - 482
    * - noise (tt)
      - 1
      - 71
+     - 76
    * - power (tt)
      - 1
      - 21
+     - 33
    * - startup
      - 5
      - 5
+     - 7
+   * - flow
+     - none / 1
+     - none
+     - 66
+   * - logic
+     - none / 1
+     - none
+     - 0 (Icarus)
+   * - cmfb_gm1 (gm1's configuration)
+     - none / 5
+     - none
+     - 1,431
    * - all
-     - 77
+     - 77 / 89
      - 5,752
+     - 12,953
+
+On the extracted gm1 a run of the filter takes about twice as long as on the
+schematic, even with the fingers merged: the extraction adds 3,473 wiring
+capacitors to each gm1. Distortion at slow, the longest single transient,
+took 248 s (run of 22:22 UTC). The cmfb bench ran 120 ac analyses at each
+corner, each with its own operating point. No g2 unit sits on node B, so its
+g2 sweep now opens node A's loop alone, which leaves 92. cmfb_gm1 goes through gmin
+stepping at every operating point at the slow corners (about 30 s each), the
+cause of which is not yet found. The next runs to shorten are these two.

@@ -163,8 +163,9 @@ The sign-off runs it as the logic bench.
 OpenROAD-flow-scripts flow of the ihp-sg13g2 platform (flow/tune_reg/, a 20 ns
 clock, both the slow and the fast library repaired, 5 % derate) into
 build/flow, and prints the worst setup and hold slack over the two corners
-and the detailed-route violations. The sign-off runs it as the flow bench. The
-block is 100 by 100 um with 54 standard cells. Its inputs are asynchronous to
+and the detailed-route violations. The sign-off runs it as the flow bench. In
+the clean-clone CI run of 2026-12-24 00:28 UTC the block is 100 by 100 um
+with 54 standard cells. Its inputs are asynchronous to
 clk, so each is bounded to one clock period with no hold check, and g1 and g2
 are bounded the same way, because the filter takes them as static levels. The
 top cell that joins tune_reg's netlist to biquad is not built yet, and stands
