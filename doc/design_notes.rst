@@ -434,9 +434,9 @@ deck to its last output file, with the other runs of that sign-off sharing the
 machine. The first column of seconds is the run ``signoff run
 signoff/biquad.toml`` of 2026-12-23 14:47 UTC, on the schematic at the five
 locked corners (12 min 47 s, 5,400 CPU seconds by ``time``). The second is the
-clean-clone run of ``.ci/run`` of 2026-12-24 00:28 UTC, on the extracted gm1,
+clean-clone run of ``.ci/run`` of 2026-12-24 01:08 UTC, on the extracted gm1,
 with the crossing rows, the logic and flow benches and gm1's own
-configuration running beside the filter's (26 min 35 s, 11,578 CPU seconds
+configuration running beside the filter's (27 min 3 s, 11,714 CPU seconds
 by ``time``; the per-bench seconds add up to more, because the runs shared
 the cores).
 
@@ -450,51 +450,51 @@ the cores).
    * - offset (30 samples at tt)
      - 30
      - 1,108
-     - 1,819
+     - 2,036
    * - steps (10 samples at tt)
      - 10
      - 1,006
-     - 2,075
+     - 2,028
    * - function
      - 5
      - 963
-     - 1,169
+     - 1,354
    * - cmfb
      - 5
      - 932
-     - 2,408
+     - 2,163
    * - distortion
      - 5
      - 797
-     - 1,521
+     - 1,647
    * - ringdown
      - 5 / 7
      - 426
-     - 863
+     - 833
    * - bandwidth
      - 5 / 8
      - 291
-     - 1,000
+     - 959
    * - tuning
      - 5
      - 132
-     - 482
+     - 422
    * - noise (tt)
      - 1
      - 71
-     - 76
+     - 100
    * - power (tt)
      - 1
      - 21
-     - 33
+     - 44
    * - startup
      - 5
      - 5
-     - 7
+     - 5
    * - flow
      - none / 1
      - none
-     - 66
+     - 56
    * - logic
      - none / 1
      - none
@@ -502,11 +502,11 @@ the cores).
    * - cmfb_gm1 (gm1's configuration)
      - none / 5
      - none
-     - 1,431
+     - 1,474
    * - all
      - 77 / 89
      - 5,752
-     - 12,953
+     - 13,120
 
 On the extracted gm1 a run of the filter takes about twice as long as on the
 schematic, even with the fingers merged: the extraction adds 3,473 wiring

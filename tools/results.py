@@ -50,9 +50,11 @@ def main():
         f"The tables come from the runs `signoff run signoff/biquad.toml` of {biquad_stamp:%Y-%m-%d %H:%M} UTC "
         f"(verdict SIGNOFF {biquad}) and `signoff run signoff/gm1.toml` of {gm1_stamp:%Y-%m-%d %H:%M} UTC "
         f"(verdict SIGNOFF {gm1}), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the "
-        f"project's crossing rows. Both gm1 instances of the filter are simulated from the extracted layout "
-        f"(Magic's netlist with its fingers merged); bias, buffer, cmfb in gm2 and the g2 units are "
-        f"schematics with estimated wire loads, and each row's last column says which. tools/results.py "
+        f"project's crossing rows. In every transistor row of the filter both gm1 instances are the "
+        f"extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB "
+        f"are schematics with estimated wire loads, so the sign-off's status column says 'on the "
+        f"schematic' for the mixed netlist. gm1's own row runs gm1 extracted with the bias schematic. "
+        f"tools/results.py "
         f"writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands "
         f"in signoff/pending.",
         "",
