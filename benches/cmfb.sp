@@ -138,11 +138,8 @@ set failures = 0
 foreach sweep 1 2
   if $sweep = 1
     set words = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-    set nodes = ( 1 2 )
   else
     set words = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
-    * No g2 unit sits on node B, so the g2 sweep opens node A's loop alone.
-    set nodes = ( 1 )
   end
   foreach other 0 15
     foreach word $words
@@ -168,7 +165,7 @@ foreach sweep 1 2
         set g2bits = "$g2bits$&bit"
       end
 
-      foreach node $nodes
+      foreach node 1 2
         * inject at one node, the other loop stays closed
         if $node = 1
           setcs name = A

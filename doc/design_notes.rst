@@ -511,8 +511,10 @@ the cores).
 On the extracted gm1 a run of the filter takes about twice as long as on the
 schematic, even with the fingers merged: the extraction adds 3,473 wiring
 capacitors to each gm1. Distortion at slow, the longest single transient,
-took 248 s (run of 22:22 UTC). The cmfb bench ran 120 ac analyses at each
-corner, each with its own operating point. No g2 unit sits on node B, so its
-g2 sweep now opens node A's loop alone, which leaves 92. cmfb_gm1 goes through gmin
+took 248 s (run of 22:22 UTC). The cmfb bench runs 120 ac analyses at each
+corner, each with its own operating point (the run of 01:08 UTC opened node
+B's loop only in the g1 sweep, 92 analyses; both loops at every code are
+measured again, as in the run of 00:28 UTC, which took 26 min 35 s in all).
+cmfb_gm1 goes through gmin
 stepping at every operating point at the slow corners (about 30 s each), the
 cause of which is not yet found. The next runs to shorten are these two.

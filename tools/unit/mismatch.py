@@ -32,6 +32,13 @@ GROUPS = {
 def masked(text, keep):
     """Switch mismatch off on every device outside the kept groups."""
     kept = {name for group in keep for name in GROUPS[group]}
+    names = {line.split()[0] for line in text.splitlines() if line.split()}
+
+    # a group with no device in the unit would leave every mismatch off unseen
+    for group in keep:
+        if not names & set(GROUPS[group]):
+            raise SystemExit(f"mismatch: no device of group {group} in the unit")
+
     lines = []
     for line in text.splitlines():
         fields = line.split()
