@@ -6,7 +6,7 @@ CONFIG := signoff/biquad.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test netlist signoff response retune offset layout extract clean
+.PHONY: all check test netlist signoff response retune offset layout extract clean model-codes model-steps model-noise
 
 all: layout extract netlist test
 
@@ -42,6 +42,17 @@ retune:
 # output offset over 200 mismatch samples at typical, recorded in runs/offset_tt.txt
 offset:
 	$(PYTHON) tools/offset_record.py --samples 200
+
+# model records, outside CI: every code pair at every corner, the tuning steps over 10,000
+# mismatch draws, and the output noise against the g1 word
+model-codes:
+	$(PYTHON) model/records.py codes
+
+model-steps:
+	$(PYTHON) model/records.py steps --draws 10000 --seed 1
+
+model-noise:
+	$(PYTHON) model/records.py noise
 
 clean:
 	rm -rf build
