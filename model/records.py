@@ -216,8 +216,55 @@ def steps(draws, seed):
             handle.write(f"{edge:.2f} {number}\n")
         handle.write(f"below 0.70: {int(np.sum(ratios < 0.70))}, above 1.30: {int(np.sum(ratios >= 1.30))}\n")
     print(open(path).read())
-    np.save(os.path.join(BUILD, "step_ratios.npy"), ratios)
+    plot_steps(path, os.path.join(ROOT, "doc", "model_steps.png"))
     return ratios
+
+
+def read_histogram(path):
+    """Bin edges and counts of the step-ratio histogram in a steps record."""
+    if not os.path.isfile(path):
+        raise RecordError(f"records: no steps record {path}")
+    lines = open(path).read().splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.startswith("step ratio histogram")) + 1
+    except StopIteration:
+        raise RecordError(f"records: {path} has no histogram")
+    edges, counts = [], []
+    for line in lines[start:]:
+        if line.startswith("below"):
+            break
+        fields = line.split()
+        try:
+            edge, count = float(fields[0]), int(fields[1])
+        except (IndexError, ValueError):
+            raise RecordError(f"records: {path} has a histogram line {line!r}")
+        edges.append(edge)
+        counts.append(count)
+    if not edges or sum(counts) == 0:
+        raise RecordError(f"records: {path} has an empty histogram")
+    return np.array(edges), np.array(counts)
+
+
+def plot_steps(path, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    edges, counts = read_histogram(path)
+    width = edges[1] - edges[0]
+    stamp = open(path).readline().split("run of ")[-1].strip()
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.bar(edges + width / 2, counts, width=width * 0.9, color="tab:blue")
+    axes.axvline(0.5, color="tab:red", linewidth=1)
+    axes.axvline(1.5, color="tab:red", linewidth=1)
+    axes.set_xlim(0.4, 1.6)
+    axes.set_xlabel("f0 step over its ideal step")
+    axes.set_ylabel("steps")
+    axes.set_title(f"tuning steps, model, 10,000 mismatch draws at tt ({stamp})", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"records: histogram in {png}")
 
 
 def noise(corner, bench_uvrms):
@@ -236,7 +283,7 @@ def noise(corner, bench_uvrms):
             low, high = half_power_edges(grid, gain)
             band = np.geomspace(low, high, 2000)
             density = model.output_noise(band, word, G2_WORD, densities)
-            total = np.sqrt(np.trapz(density ** 2, band))
+            total = np.sqrt(np.trapezoid(density ** 2, band))
             at_f0 = float(model.output_noise(np.array([f0]), word, G2_WORD, densities)[0])
             rows.append((word, f0, low, high, at_f0, total))
             print(f"records: g1 {word:04b} f0 {f0 / 1e6:6.2f} MHz, passband {low / 1e6:6.2f} to {high / 1e6:6.2f} MHz, "
@@ -268,6 +315,9 @@ def main():
     command = commands.add_parser("steps", help="tuning steps over mismatch draws at tt")
     command.add_argument("--draws", type=int, default=10000)
     command.add_argument("--seed", type=int, default=1)
+    command = commands.add_parser("plot-steps", help="histogram of a steps record")
+    command.add_argument("--record", default=os.path.join(RUNS, "model_steps.txt"))
+    command.add_argument("--png", default=os.path.join(ROOT, "doc", "model_steps.png"))
     command = commands.add_parser("noise", help="output noise against the g1 word")
     command.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     command.add_argument("--bench-uvrms", default="289.7 (sign-off run of 2026-12-24 01:08 UTC)",
@@ -278,6 +328,8 @@ def main():
         codes(options.corner or list(spice.CORNERS))
     elif options.command == "steps":
         steps(options.draws, options.seed)
+    elif options.command == "plot-steps":
+        plot_steps(options.record, options.png)
     elif options.command == "noise":
         noise(options.corner, options.bench_uvrms)
 

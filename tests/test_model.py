@@ -185,6 +185,25 @@ class BlockRecords(unittest.TestCase):
             blocks.read_record(os.path.join(CASES, "model_short_row.txt"))
 
 
+class StepsRecord(unittest.TestCase):
+
+    def test_histogram(self):
+        from model import records
+        edges, counts = records.read_histogram(os.path.join(CASES, "model_steps_known.txt"))
+        np.testing.assert_allclose(edges, [0.96, 0.98, 1.00])
+        self.assertEqual(list(counts), [2, 5, 3])
+
+    def test_garbled_histogram_fails(self):
+        from model import records
+        with self.assertRaises(SystemExit):
+            records.read_histogram(os.path.join(CASES, "model_steps_garbled.txt"))
+
+    def test_missing_histogram_fails(self):
+        from model import records
+        with self.assertRaises(SystemExit):
+            records.read_histogram(os.path.join(CASES, "model_short_row.txt"))
+
+
 class Agreement(unittest.TestCase):
 
     def test_largest_error_either_way(self):

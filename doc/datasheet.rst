@@ -1,0 +1,200 @@
+dormer-biquad datasheet
+=======================
+
+dormer-biquad is a programmable second-order Gm-C bandpass filter for the IF
+strip of a low-IF receiver, on IHP SG13G2 with sg13_lv devices. A 4-bit g1 word
+moves the centre frequency f0 across 25 to 60 MHz at every process, supply and
+temperature corner, and a 4-bit g2 word sets the -3 dB bandwidth independently
+of f0. The gain at f0 is close to the buffer's gain at every code pair, because
+the input transconductor is a copy of the damping transconductor. You load both
+words through a small synchronous register (tune_reg), which changes them on
+one clock edge, so the filter never sees a mixed code.
+
+Each transconductor is a fixed section of 4 units plus binary groups of 1, 2, 4
+and 8 units. A unit that is switched off steers its tail current into a dummy
+pair whose halves feed both folding nodes, so the node capacitances and bias
+currents stay the same at every code and only the signal transconductance
+switches. f0 therefore steps in equal increments of about 1/19 of its top
+value per g1 code.
+
+Block diagram
+-------------
+
+::
+
+                        g2 word                           g1 word
+                           |                                 |
+    inp/inn ──► GM_IN (gm2) ──► node A ───► GM_INT (gm1) ──► node B
+                                │ ▲  ▲                         │
+                                │ │  └──── GM_FB (gm1, inverting) ◄──┘
+                                │ └─ GM_DAMP (gm2, inverting, input on node A)
+                                │   C1 across node A, C2 across node B
+                                └──► buffer ──► outp/outn (0.5 pF ADC load)
+    bias ──► vbp vbn vbcn vbcp vcm to every block
+    clk rst_n load g1_in g2_in ──► tune_reg ──► g1 word, g2 word
+
+With G1 and G2 the differential transconductances of GM_INT and GM_DAMP and
+C1 = C2 = C,
+
+.. math::
+
+   \frac{V_{out}}{V_{in}} = A_{buf}\,\frac{(G_2/C)\,s}{s^2 + (G_2/C)\,s + G_1^2/C^2},
+   \qquad \omega_0 = \frac{G_1}{C}, \qquad BW = \frac{G_2}{2\pi C}
+
+Pins
+----
+
+The top cell (``top`` in cells/top.spice) joins tune_reg to the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - differential signal input, DC coupled, common mode at vcm
+   * - outp, outn
+     - output
+     - differential output of the source-follower buffer, for a 0.5 pF differential ADC load
+   * - vcm
+     - output
+     - common-mode reference, to set the common mode of the stage ahead
+   * - clk
+     - input
+     - register clock, 50 MHz or less
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - load
+     - input
+     - asynchronous load request, synchronised inside
+   * - g1_in[3:0]
+     - input
+     - centre-frequency word
+   * - g2_in[3:0]
+     - input
+     - bandwidth word
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, ground
+
+Programming the words
+---------------------
+
+Reset sets g1 to 0111 and g2 to 1000. To change the words, set g1_in and g2_in
+and raise load. load passes a two-flop synchroniser and an edge detector, and on
+the detected rise both words are copied to the filter on one clock edge, two to
+four clock periods after load rises (four when the first flop misses the rise). A load while rst_n is low is ignored. The
+synchroniser and edge-detect flops reset to 1, so a load held high through the
+release of reset copies nothing until it has been seen low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Greatest
+   * - clock period
+     - 20 ns
+     -
+   * - load high
+     - two clock periods plus setup
+     -
+   * - load low between loads
+     - two clock periods plus setup
+     -
+   * - g1_in, g2_in stable after the rise of load
+     - four clock periods
+     -
+   * - words at the filter after the rise of load
+     - two clock periods
+     - four clock periods
+
+After a code change, nodes A and B dip by about 0.1 V in common mode for about
+30 ns while the newly enabled pair sources charge, so allow about 50 ns before
+you rely on the output (retune runs in runs/retune_tt.txt and
+runs/retune_slow.txt).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Greatest
+   * - supply vdd
+     - 1.08 V
+     - 1.32 V
+   * - temperature
+     - -40 C
+     - 85 C
+   * - source impedance, differential
+     - 100 ohm
+     -
+   * - output load, differential
+     - 0.5 pF
+     -
+   * - differential output swing at f0 for the THD figure
+     -
+     - 200 mVpp
+
+Every figure below is taken at the five corners of the sign-off: typical (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high-value passives), fast (ff, 1.32 V,
+85 C, low-value passives), slow_bcs (ss, 1.08 V, -40 C, low-value passives) and
+fast_wcs (ff, 1.32 V, 85 C, high-value passives).
+
+Electrical characteristics
+--------------------------
+
+.. datasheet table begin
+
+.. datasheet table end
+
+Curves
+------
+
+.. curves begin
+
+.. curves end
+
+Layout and what is drawn
+------------------------
+
+gm1, the loop transconductor with its 19 units, cmc diode and CMFB, is drawn
+common-centroid with dummy units at every edge (layout/gm1.tcl) and returned to
+both gm1 instances of the filter as its extracted netlist. Its area from LVS is
+given with the electrical table. The bias generator, the buffer, both gm2
+transconductors, the capacitors C1 and C2 and the top cell are not drawn: their
+figures come from schematics with estimated wire loads. tune_reg is placed and
+routed alone by the stock OpenROAD flow, and its synthesised netlist acts in
+the function benches on the kit's standard-cell transistors, but it is not
+joined to the filter in a layout.
+
+.. image:: gm1_layout.png
+   :width: 480
+
+Known limits
+------------
+
+The rows below are missed in the named run and stand open. Read them before you
+use the filter at its extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where it misses
+     - What it means for you
+   * - loop decay ratio at g1 1111, g2 0000
+     - fast and slow_bcs corners, fast at -40 C
+     - the narrowest bandwidth at the top g1 codes rings and, at slow_bcs, grows; keep g2 at 0010 or above with g1 at 1100 or above until the loop is mended
+   * - output offset at 3 sigma
+     - tt, 30 mismatch samples
+     - allow about 17 mV of differential offset at the output
+   * - output noise over the passband (stretch)
+     - tt
+     - about 290 uVrms against the 250 uVrms aimed for
