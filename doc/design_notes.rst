@@ -425,6 +425,41 @@ Layout generator traps
   configuration outside the project), and the lines leave the schematic when
   the extracted gm1 is returned to the filter.
 
+The model against the transistors
+---------------------------------
+
+The model (model/) builds the nodal equations of the source, node A and node
+B from block runs at the same corner: gm1 (extracted) and gm2 at words 0000
+and 1111 with their inputs and outputs held at vcm, the buffer into its 0.5 pF
+load, and the C1 and C2 networks. A word's array is the 0000 run plus one
+fifteenth of the difference per switched unit that its own map enables, so a
+wiring slip in biquad is never absorbed. The first bench took the
+transistors' f0 with the steps deck, whose sweep moves from word to word;
+under the planted fault (bits 1 and 2 swapped) f0 jumps by 1.6 times from
+word 0001 to 0010, past the sweep's window, and ngspice stopped with no figure.
+The bench now sweeps 8 to 160 MHz at 50 points a decade for every word and
+finds the phase zero with a cubic through the four points around it, which
+lands within 0.03 % of the steps deck's narrow sweep at every word at tt. In
+development runs (``signoff sim signoff/biquad.toml model --corner C``, 02:57
+to 03:24 UTC) the largest error
+was 0.34 % at tt, 0.38 % at slow, 0.51 % at fast, 0.69 % at slow_bcs and
+0.35 % at fast_wcs, the model always slightly high, and the fault gave
+32.8 % at tt. A bench run takes about 215 CPU seconds a corner, of which the
+block runs take 37.
+
+The model records (``make model-codes``, ``make model-steps``,
+``make model-noise``) show what the locked rows sample only at a few words.
+At slow_bcs the model puts a pole pair in the right half-plane at g1 1101 to
+1111 with g2 0000 or 0001 and a peak gain above 2 at g1 1011 and above with the
+lowest g2 words, the same lag that fails the ringdown row there
+(runs/model_codes.csv). Over 10,000 draws of the 38 g1 units, with the unit
+transconductance sigma of 0.81 % from 120 units at tt, the smallest step ratio
+has a median of 0.971 and a least of 0.911, the largest a median of 1.038 and
+a greatest of 1.079 (runs/model_steps.txt); the steps bench gave 0.9725 to
+1.0426 over its 10 samples. The model's output noise at the word nearest
+50 MHz is 294.9 uVrms against the noise bench's 289.7 uVrms, and varies from
+294.7 to 303.0 uVrms over the g1 words (runs/model_noise_tt.csv).
+
 CPU time of the sign-off run
 ----------------------------
 
