@@ -444,8 +444,11 @@ development runs (``signoff sim signoff/biquad.toml model --corner C``, 02:57
 to 03:24 UTC) the largest error
 was 0.34 % at tt, 0.38 % at slow, 0.51 % at fast, 0.69 % at slow_bcs and
 0.35 % at fast_wcs, the model always slightly high, and the fault gave
-32.8 % at tt. A bench run takes about 215 CPU seconds a corner, of which the
-block runs take 37.
+32.8 % at tt. A bench run took about 215 CPU seconds a corner, of which the
+block runs took 37. With KLU in the block and filter decks (not in the noise
+deck, since KLU breaks .noise) it takes 142 s at fast and 190 s at slow, the
+f0 unchanged to a part in a million and the largest error 0.49 % at fast and
+0.34 % at slow.
 
 The model records (``make model-codes``, ``make model-steps``,
 ``make model-noise``) show what the locked rows sample only at a few words.

@@ -58,7 +58,7 @@ def deck(header, netlist, root):
 .include {root}/cells/biquad.spice
 .param aci=0 aco=0
 .param guess_vcm={{0.389+0.75*(vdd-1.2)}}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 vdd vdd 0 {{vdd}}
 {blocks}
 * buffer into the benches' load
@@ -208,6 +208,8 @@ def noise_deck(header, netlist, root):
 .include {root}/cells/biquad.spice
 .param aci=0 aco=0
 .param guess_vcm={{0.389+0.75*(vdd-1.2)}}
+
+* The default solver is kept, because KLU breaks .noise.
 .options method=gear reltol=1e-4
 vdd vdd 0 {{vdd}}
 {arrays}
