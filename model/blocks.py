@@ -48,17 +48,21 @@ x{name} {name}inp {name}inn {name}outp {name}outn {name}senp {name}senn {name}c0
 """
 
 
-def deck(header, netlist, root):
-    """Block runs at one corner: each array at 0000 and 1111, the buffer and the two nodes."""
-    blocks = "".join(transconductor(f"{cell}{word}", cell, word) for cell in ("gm1", "gm2") for word in (0, 15))
-    return f"""model blocks
+def preamble(title, header, netlist, root):
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {root}/cells/gm2.spice
 .include {root}/cells/biquad.spice
 .param aci=0 aco=0
 .param guess_vcm={{0.389+0.75*(vdd-1.2)}}
-.options method=gear reltol=1e-4 klu
+"""
+
+
+def deck(header, netlist, root):
+    """Block runs at one corner: each array at 0000 and 1111, the buffer and the two nodes."""
+    blocks = "".join(transconductor(f"{cell}{word}", cell, word) for cell in ("gm1", "gm2") for word in (0, 15))
+    return preamble("model blocks", header, netlist, root) + f""".options method=gear reltol=1e-4 klu
 vdd vdd 0 {{vdd}}
 {blocks}
 * buffer into the benches' load
@@ -201,14 +205,7 @@ def noise_deck(header, netlist, root):
     analyses.append(noise_analysis("v(nodeap, nodean)", "vnap", "node_a"))
     analyses.append(noise_analysis("v(nodebp, nodebn)", "vnbp", "node_b"))
     analyses.append(noise_analysis("v(bufoutp, bufoutn)", "vbufp", "buffer_output"))
-    return f"""model block noise
-.include {header}
-.include {netlist}
-.include {root}/cells/gm2.spice
-.include {root}/cells/biquad.spice
-.param aci=0 aco=0
-.param guess_vcm={{0.389+0.75*(vdd-1.2)}}
-
+    return preamble("model block noise", header, netlist, root) + f"""
 * The default solver is kept, because KLU breaks .noise.
 .options method=gear reltol=1e-4
 vdd vdd 0 {{vdd}}

@@ -4,7 +4,6 @@ import argparse
 import csv
 import datetime
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -15,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import spice  # noqa: E402
 from model import blocks  # noqa: E402
-from model.bench import spiceinit  # noqa: E402
+from model.bench import simulate, spiceinit  # noqa: E402
 from model.biquad import ModelError, half_power_edges, step_ratios  # noqa: E402
 
 LEAVES = ["gm2_unit", "cmfb", "bias", "buffer"]
@@ -37,16 +36,7 @@ def run_deck(folder, name, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    print(f"records: running {name} in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "Error" in log:
-        raise RecordError(f"records: ngspice failed on {name}, see {folder}/{name}.log")
-    return log
+    return simulate(folder, name, text)
 
 
 def corner_files(corner, folder, mismatch=False):

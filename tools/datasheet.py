@@ -1,11 +1,11 @@
 """Electrical table of the datasheet from a sign-off run"""
 
 import csv
-import datetime
-import json
 import os
 import re
 import sys
+
+from results import verdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DATASHEET = os.path.join(ROOT, "doc", "datasheet.rst")
@@ -131,24 +131,10 @@ def table(values, figures, area, stamp):
     return "\n".join(lines)
 
 
-def report(folder):
-    path = os.path.join(folder, "report.json")
-    if not os.path.isfile(path):
-        raise DatasheetError(f"datasheet: {path} is missing, run make signoff first")
-    try:
-        data = json.load(open(path))
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"datasheet: {path} is not JSON: {error}")
-    if data.get("not_run"):
-        raise DatasheetError(f"datasheet: the run in {folder} left checks out; run it whole")
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
-    return data.get("figures", {}), stamp
-
-
 def main(argv):
     runs = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff")
-    figures, stamp = report(os.path.join(runs, "biquad"))
-    gm1, _ = report(os.path.join(runs, "gm1"))
+    _, stamp, figures = verdict("biquad", runs)
+    _, _, gm1 = verdict("gm1", runs)
     if "gm1.area_um2" not in gm1:
         raise DatasheetError("datasheet: the gm1 report has no figure gm1.area_um2")
     values = read_values(os.path.join(runs, "biquad", "spec", "values.csv"))

@@ -12,9 +12,9 @@ README = os.path.join(ROOT, "README.md")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
-def verdict(name):
+def verdict(name, runs=RUNS):
     """Verdict of the last whole run of one configuration, from its report."""
-    path = os.path.join(RUNS, name, "report.json")
+    path = os.path.join(runs, name, "report.json")
     if not os.path.isfile(path):
         raise SystemExit(f"results: {path} is missing, run make signoff first")
     try:

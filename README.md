@@ -147,6 +147,30 @@ extracted view, and no bench includes gm1's schematic. The picture is written by
 
 ![gm1 layout](doc/gm1_layout.png)
 
+## Model
+
+model/ is a Python model of the filter's errors and noise. It solves the
+nodal equations of the source, node A and node B at each frequency, with
+every block stamped from its own differential y-parameters: gm1 (extracted)
+and gm2 at words 0000 and 1111 with their inputs and outputs held at vcm, the
+buffer into the 0.5 pF load, and the C1 and C2 networks. An array at another
+word is its 0000 run plus one fifteenth of the difference for each switched
+unit that the model's own code map enables, so the model never takes a word's
+transconductance from the circuit under test. f0 is the falling phase zero of
+the output, as in the benches, and the noise comes from .noise runs of the
+same blocks.
+
+The sign-off's model bench (`python3 model/bench.py`, a command bench) runs
+the block simulations and the whole filter's f0 over the 16 g1 words at
+g2 1000 at every corner, and prints the largest f0 error of the model. Records
+that are too long for CI are make targets, each writing into runs/:
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make model-codes` | runs/model_codes.csv, runs/model_f0.csv | f0, bandwidth, peak gain and stability of all 256 code pairs at the five corners |
+| `make model-steps` | runs/model_steps.txt, doc/model_steps.png | the 15 step ratios over 10,000 mismatch draws of the 38 g1 units at tt, their spread from a mismatch run of 120 units |
+| `make model-noise` | runs/model_noise_tt.csv | output noise density at f0 and noise over the passband against the g1 word at tt |
+
 ## Logic
 
 tune_reg (rtl/tune_reg.sv) loads the two code words into the filter. load
@@ -208,6 +232,8 @@ and records the 3 sigma offset and the spread in runs/offset_tt.txt.
 
 ## Documents
 
+doc/datasheet.rst is the user guide for an integrator, with the electrical
+table of the last whole sign-off run and the main curves.
 doc/design_review.rst holds the review of the plan, one line a finding, with
 the bench that covers it. doc/design_notes.rst records each failure met while
 sizing, with its cause and fix.
