@@ -6,7 +6,9 @@ CONFIG := signoff/biquad.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test netlist signoff response retune offset layout extract clean
+CURVES := curve-thd curve-f0 curve-bandwidth curve-response curve-response-g2 curve-noise
+
+.PHONY: all check test netlist signoff response retune offset curves $(CURVES) layout extract clean
 
 all: layout extract netlist test
 
@@ -31,9 +33,32 @@ signoff: all
 
 check: signoff
 
-# response over every g1 word at one corner
+# response over every g1 word at one corner, recorded in runs/ with its plot in doc/
 response:
-	$(PYTHON) tools/response.py --corner $(CORNER) --plot build/response/response_$(CORNER).png
+	$(PYTHON) tools/response.py --corner $(CORNER)
+
+# characterization curves on the extracted gm1, recorded in runs/ with their plots in doc/
+# Each runs one ngspice at a time, so `make -j2 curves` keeps to two. The distortion curve
+# is listed first because it takes the longest.
+curves: $(CURVES)
+
+curve-thd:
+	$(PYTHON) tools/thd_curve.py
+
+curve-f0:
+	$(PYTHON) tools/f0_curve.py
+
+curve-bandwidth:
+	$(PYTHON) tools/bandwidth_curve.py
+
+curve-response:
+	$(PYTHON) tools/response.py --corner tt
+
+curve-response-g2:
+	$(PYTHON) tools/response_g2.py --corner tt
+
+curve-noise:
+	$(PYTHON) tools/noise_curve.py --corner tt
 
 # both words changed under a running tone
 retune:

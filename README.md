@@ -103,12 +103,38 @@ corner (g2 word 1000), run
 
     make response
 
-which prints f0 and the peak gain of each word and writes a table and a plot
-under build/response/. `make response CORNER=slow` runs another corner. The
-plot below is a copy of build/response/response_tt.png from that command, run
-on the schematic on 2026-12-23.
+which prints the peak, its gain and the -3 dB points of each word, records
+them in runs/response_g1_tt.csv and draws the plot below in
+doc/response_g1_tt.png. `make response CORNER=slow` runs another corner.
 
-![response over the g1 words at typical](doc/response_tt.png)
+![response over the g1 words at typical](doc/response_g1_tt.png)
+
+### Characterization curves
+
+`make -j2 curves` simulates the curves below on the extracted gm1, two ngspice
+runs at a time, in about half an hour. It is not part of `make all` or
+`make check`. Each script also runs alone, and takes `--corner` (repeatable
+where a curve has several corners). A record in runs/ starts with comment
+lines that give its script, command, UTC time, run time and corners, and the
+plot of the same name in doc/ is drawn from that run.
+
+| Curve | Script | Record and plot |
+|---|---|---|
+| response over the g1 words, g2 word 1000, tt | tools/response.py | response_g1_tt |
+| response over the g2 words at the g1 word nearest 50 MHz, tt | tools/response_g2.py | response_g2_tt |
+| f0 from the phase zero against the g1 word, g2 word 1000, five corners | tools/f0_curve.py | f0_g1 |
+| -3 dB bandwidth against the g2 word at the 50 MHz word, tt, slow and fast | tools/bandwidth_curve.py | bandwidth_g2 |
+| THD against output swing at f0, 50 MHz word, g2 word 1000, tt and slow | tools/thd_curve.py | thd_swing |
+| output noise density and its integral over the passband, tt | tools/noise_curve.py | noise_tt |
+
+The f0 record has the columns corner, g1 word and f0 MHz. To draw a model's f0
+dashed over it, give a CSV with the columns corner, g1 word (four binary
+digits) and f0_model MHz:
+
+    python3 tools/f0_curve.py --replot --model FILE
+
+which also prints the largest model error at each corner. Without --replot
+the transistors are simulated again.
 
 ## Layout
 
