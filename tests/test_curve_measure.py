@@ -165,6 +165,18 @@ class Noise(unittest.TestCase):
         exact = math.sqrt(1e-32 * (60e6 ** 3 - 40e6 ** 3) / 3)
         self.assertAlmostEqual(measure.integrated_noise(frequency, density, 40e6, 60e6) / exact, 1, delta=0.005)
 
+    def test_band_on_the_sweep_ends(self):
+        frequency = decades(40e6, 60e6, 100)
+        total = measure.integrated_noise(frequency, np.full(frequency.size, 10e-9), 40e6, 60e6)
+        self.assertAlmostEqual(total / (10e-9 * math.sqrt(20e6)), 1, delta=0.005)
+
+    def test_last_sweep_point(self):
+        # seen in ngspice 45: dec 100 from 5 to 300 MHz ends at 294.42 MHz
+        self.assertAlmostEqual(measure.last_sweep_point(5e6, 300e6, 100) / 294.42e6, 1, delta=1e-4)
+        self.assertAlmostEqual(measure.last_sweep_point(1e6, 100e6, 10), 100e6, delta=1)
+        with self.assertRaises(measure.CurveError):
+            measure.last_sweep_point(60e6, 40e6, 100)
+
     def test_band_outside_the_sweep_fails(self):
         frequency = decades(5e6, 300e6, 100)
         with self.assertRaises(measure.CurveError):

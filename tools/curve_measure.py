@@ -163,7 +163,7 @@ def integrated_noise(frequency, density, low, high):
     power = np.asarray(density, dtype=float) ** 2
     if np.any(np.diff(frequency) <= 0):
         raise CurveError("frequencies do not rise")
-    if not frequency[0] <= low < high <= frequency[-1]:
+    if not frequency[0] * (1 - 1e-9) <= low < high <= frequency[-1] * (1 + 1e-9):
         raise CurveError(f"band {low:g} to {high:g} Hz is not inside the sweep "
                          f"{frequency[0]:g} to {frequency[-1]:g} Hz")
     inside = (frequency > low) & (frequency < high)
@@ -171,6 +171,15 @@ def integrated_noise(frequency, density, low, high):
     grid = np.concatenate(([low], frequency[inside], [high]))
     values = np.concatenate(([ends[0]], power[inside], [ends[1]]))
     return math.sqrt(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))))
+
+
+def last_sweep_point(start, stop, per_decade):
+    """Last frequency of an ngspice logarithmic sweep, which steps by whole points a decade from
+    start and stops at the last step that does not pass stop."""
+    if not 0 < start < stop or per_decade < 1:
+        raise CurveError(f"no sweep from {start:g} to {stop:g} Hz at {per_decade} points a decade")
+    steps = math.floor(per_decade * math.log10(stop / start) + 1e-9)
+    return start * 10 ** (steps / per_decade)
 
 
 # f0 records and the model's table

@@ -115,5 +115,14 @@ def colours(count):
     return [matplotlib.colormaps["viridis"](index / max(count - 1, 1) * 0.9) for index in range(count)]
 
 
+def distinct(count):
+    import matplotlib
+    return [matplotlib.colormaps["tab10"](index) for index in range(count)]
+
+
 def title(text, corners):
-    return f"{text}, {', '.join(corners)}, extracted gm1"
+    """Plot title with the corners and the netlist, the corners on a line of their own where it is long."""
+    line = f"{text}, {', '.join(corners)}, extracted gm1"
+    if len(line) <= 80:
+        return line
+    return f"{text}, extracted gm1\n{', '.join(corners)}"

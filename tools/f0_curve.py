@@ -46,7 +46,7 @@ def measure_corner(run, corner):
 
 def plot(measured, model, path):
     shape, axes = record.figure()
-    colours = record.colours(len(measured))
+    colours = record.distinct(len(measured))
     for colour, corner in zip(colours, measured):
         words = sorted(measured[corner])
         axes.plot([int(word, 2) for word in words], [measured[corner][word] for word in words],

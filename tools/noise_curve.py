@@ -77,19 +77,25 @@ def main():
     word, bench_low, bench_high, bench_total = measure.read_numbers(os.path.join(folder, "bench.txt"), 4)
     frequency, response = measure.read_sweep(os.path.join(folder, "response"))
     centre, top, low, high = measure.band_edges(frequency, response)
+    # .noise steps its logarithmic sweep differently from .ac and stops short of 300 MHz, so the
+    # density keeps its own grid
     noise = measure.read_columns(os.path.join(folder, "density"), 2)
-    if not np.array_equal(noise[:, 0], frequency):
-        raise measure.CurveError("the noise and AC sweeps differ in frequency")
-    density = noise[:, 1]
+    frequency, density = noise[:, 0], noise[:, 1]
     at_centre = np.interp(np.log10(centre), np.log10(frequency), density)
     total = measure.integrated_noise(frequency, density, low, high)
+
+    # the bench integrates over its own sweep, which stops short of its upper edge
+    bench_last = measure.last_sweep_point(bench_low, bench_high, 100)
+    bench_span = measure.integrated_noise(frequency, density, bench_low, bench_last)
     lines = [f"g1 word {int(word):04b}, peak {centre / 1e6:.2f} MHz at {20 * np.log10(top):.2f} dB, "
              f"-3 dB passband {low / 1e6:.2f} to {high / 1e6:.2f} MHz",
              f"density at f0 {at_centre * 1e9:.1f} nV/sqrt(Hz)",
              f"integrated over the passband {total * 1e6:.1f} uVrms",
              f"noise bench's method in the same run ({bench_low / 1e6:.2f} to {bench_high / 1e6:.2f} MHz) "
              f"{bench_total * 1e6:.1f} uVrms, sign-off run {SIGNOFF_UVRMS:.1f} uVrms, "
-             f"integral here {100 * (total * 1e6 / SIGNOFF_UVRMS - 1):+.1f} % from the sign-off"]
+             f"integral here {100 * (total * 1e6 / SIGNOFF_UVRMS - 1):+.1f} % from the sign-off",
+             f"integral here over the bench's noise sweep, which ends at {bench_last / 1e6:.2f} MHz, "
+             f"{bench_span * 1e6:.1f} uVrms"]
     for line in lines:
         print(f"noise_curve: {line}")
 

@@ -112,11 +112,11 @@ doc/response_g1_tt.png. `make response CORNER=slow` runs another corner.
 ### Characterization curves
 
 `make -j2 curves` simulates the curves below on the extracted gm1, two ngspice
-runs at a time, in about half an hour. It is not part of `make all` or
-`make check`. Each script also runs alone, and takes `--corner` (repeatable
-where a curve has several corners). A record in runs/ starts with comment
-lines that give its script, command, UTC time, run time and corners, and the
-plot of the same name in doc/ is drawn from that run.
+runs at a time, in about 35 minutes and an hour of CPU. It is not part of
+`make all` or `make check`. Each script also runs alone, and takes `--corner`
+(repeatable where a curve has several corners). A record in runs/ starts with
+comment lines that give its script, command, UTC time, run time and corners,
+and the plot of the same name in doc/ is drawn from that run.
 
 | Curve | Script | Record and plot |
 |---|---|---|
@@ -126,6 +126,10 @@ plot of the same name in doc/ is drawn from that run.
 | -3 dB bandwidth against the g2 word at the 50 MHz word, tt, slow and fast | tools/bandwidth_curve.py | bandwidth_g2 |
 | THD against output swing at f0, 50 MHz word, g2 word 1000, tt and slow | tools/thd_curve.py | thd_swing |
 | output noise density and its integral over the passband, tt | tools/noise_curve.py | noise_tt |
+
+Note that the f0 record takes f0 from the phase zero of the differential
+output, which lies 3.6 to 7 % below the response peak at tt, while the tuning
+rows of the sign-off take the peak.
 
 The f0 record has the columns corner, g1 word and f0 MHz. To draw a model's f0
 dashed over it, give a CSV with the columns corner, g1 word (four binary
