@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import sys
 
 import curve_measure as measure
 import curve_record as record
@@ -80,7 +81,7 @@ def main():
                  ["corner", "g1 word", "g2 word", "f0 MHz", "bandwidth MHz"], rows)
 
     # plot
-    shape, axes = record.figure()
+    figure, axes = record.figure()
     for colour, (corner, (word, results)) in zip(record.colours(len(measured)), measured.items()):
         axes.plot(range(16), [width for _, width in results], marker="o", markersize=3, linewidth=1,
                   color=colour, label=f"{corner}, g1 {word:04b}")
@@ -89,8 +90,11 @@ def main():
     axes.set_xticks(range(0, 16, 3))
     axes.legend(fontsize=8)
     axes.set_title(record.title("Bandwidth against the g2 word at the 50 MHz g1 word", corners), fontsize=9)
-    record.save(shape, png)
+    record.save(figure, png)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"bandwidth_curve: {error}")

@@ -204,7 +204,7 @@ def read_table(path, value_column):
     corner_at, word_at, value_at = (header.index(name) for name in ("corner", "g1 word", value_column))
 
     table = {}
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in enumerate(rows[1:], 1):
         if len(row) != len(header):
             raise CurveError(f"{path}: data row {number} has {len(row)} fields, expected {len(header)}")
         corner, word = row[corner_at].strip(), row[word_at].strip()

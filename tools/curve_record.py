@@ -76,21 +76,21 @@ def figure():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    shape, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.grid(True, which="both", linewidth=0.3)
-    return shape, axes
+    return figure, axes
 
 
-def save(shape, path):
+def save(figure, path):
     import matplotlib.pyplot as plt
     from PIL import Image
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    shape.tight_layout()
+    figure.tight_layout()
 
     # store on a 256-colour palette, which keeps a plot of many curves well under 100 kB
     buffer = io.BytesIO()
-    shape.savefig(buffer, format="png", dpi=100)
-    plt.close(shape)
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True)
     size = os.path.getsize(path)

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import sys
 
 import curve_measure as measure
 import curve_record as record
@@ -45,7 +46,7 @@ def measure_corner(run, corner):
 
 
 def plot(measured, model, path):
-    shape, axes = record.figure()
+    figure, axes = record.figure()
     colours = record.distinct(len(measured))
     for colour, corner in zip(colours, measured):
         words = sorted(measured[corner])
@@ -61,7 +62,7 @@ def plot(measured, model, path):
     axes.legend(fontsize=8, title="dashed: model" if model else None, title_fontsize=8)
     axes.set_title(record.title("f0 against the g1 word from the phase zero, g2 1000", list(measured)),
                    fontsize=9)
-    record.save(shape, path)
+    record.save(figure, path)
 
 
 def main():
@@ -103,4 +104,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"f0_curve: {error}")

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -58,7 +59,7 @@ echo "$word $flow $fhigh $&total" > bench.txt
 .endc
 """
 
-# differential output noise over the passband in the sign-off run of 2026-12-24 01:35 UTC
+# differential output noise over the passband at tt in the sign-off run of 2026-12-24 01:35 UTC
 SIGNOFF_UVRMS = 289.72
 
 
@@ -77,6 +78,7 @@ def main():
     word, bench_low, bench_high, bench_total = measure.read_numbers(os.path.join(folder, "bench.txt"), 4)
     frequency, response = measure.read_sweep(os.path.join(folder, "response"))
     centre, top, low, high = measure.band_edges(frequency, response)
+
     # .noise steps its logarithmic sweep differently from .ac and stops short of 300 MHz, so the
     # density keeps its own grid
     noise = measure.read_columns(os.path.join(folder, "density"), 2)
@@ -92,10 +94,12 @@ def main():
              f"density at f0 {at_centre * 1e9:.1f} nV/sqrt(Hz)",
              f"integrated over the passband {total * 1e6:.1f} uVrms",
              f"noise bench's method in the same run ({bench_low / 1e6:.2f} to {bench_high / 1e6:.2f} MHz) "
-             f"{bench_total * 1e6:.1f} uVrms, sign-off run {SIGNOFF_UVRMS:.1f} uVrms, "
-             f"integral here {100 * (total * 1e6 / SIGNOFF_UVRMS - 1):+.1f} % from the sign-off",
+             f"{bench_total * 1e6:.1f} uVrms",
              f"integral here over the bench's noise sweep, which ends at {bench_last / 1e6:.2f} MHz, "
              f"{bench_span * 1e6:.1f} uVrms"]
+    if corner == "tt":
+        lines.append(f"sign-off run {SIGNOFF_UVRMS:.1f} uVrms, integral here "
+                     f"{100 * (total * 1e6 / SIGNOFF_UVRMS - 1):+.1f} % from it")
     for line in lines:
         print(f"noise_curve: {line}")
 
@@ -108,7 +112,7 @@ def main():
                  ["frequency MHz", "density nV/sqrt(Hz)"], rows)
 
     # plot
-    shape, axes = record.figure()
+    figure, axes = record.figure()
     axes.plot(frequency / 1e6, density * 1e9, linewidth=1.2, color="tab:blue")
     axes.axvspan(low / 1e6, high / 1e6, color="tab:blue", alpha=0.12,
                  label=f"-3 dB passband, {total * 1e6:.0f} uVrms")
@@ -117,8 +121,11 @@ def main():
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=8)
     axes.set_title(record.title(f"Differential output noise, g1 {int(word):04b}, g2 1000", [corner]), fontsize=9)
-    record.save(shape, png)
+    record.save(figure, png)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"noise_curve: {error}")

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -70,7 +71,7 @@ COLUMNS = ["f0 MHz", "peak gain dB", "f low MHz", "f high MHz", "bandwidth MHz"]
 
 
 def plot(sweeps, name, heading, path):
-    shape, axes = record.figure()
+    figure, axes = record.figure()
     colours = record.colours(len(sweeps))
     for step, (frequency, response) in enumerate(sweeps):
         label = f"{step:04b}" if step in (0, 15) else None
@@ -80,7 +81,7 @@ def plot(sweeps, name, heading, path):
     axes.set_ylim(-30, 5)
     axes.legend(title=name, fontsize=8)
     axes.set_title(heading, fontsize=10)
-    record.save(shape, path)
+    record.save(figure, path)
 
 
 def main():
@@ -104,4 +105,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"response: {error}")

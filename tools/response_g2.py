@@ -2,7 +2,9 @@
 
 import argparse
 import os
+import sys
 
+import curve_measure as measure
 import curve_record as record
 import response
 import spice
@@ -30,4 +32,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"response_g2: {error}")

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import sys
 
 import curve_measure as measure
 import curve_record as record
@@ -117,7 +118,7 @@ def main():
                  ["corner", "g1 word", "f0 MHz", "set mVpp", "swing mVpp", "HD2 dBc", "HD3 dBc", "THD dBc"], rows)
 
     # plot
-    shape, axes = record.figure()
+    figure, axes = record.figure()
     for colour, (corner, points) in zip(record.colours(len(curves)), curves.items()):
         axes.plot([swing for swing, _ in points], [thd for _, thd in points], marker="o", markersize=3,
                   linewidth=1, color=colour, label=corner)
@@ -125,8 +126,11 @@ def main():
     axes.set_ylabel("THD (dBc)")
     axes.legend(fontsize=8)
     axes.set_title(record.title("THD against output swing at f0, 50 MHz g1 word, g2 1000", corners), fontsize=9)
-    record.save(shape, png)
+    record.save(figure, png)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.CurveError as error:
+        sys.exit(f"thd_curve: {error}")
