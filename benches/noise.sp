@@ -38,8 +38,9 @@ set flow = $&flow
 set fhigh = $&fhigh
 
 * integrate the differential output noise over it, the total is in the last plot
-* The default solver is kept, because KLU breaks .noise.
-noise v(outp, outn) vsp dec 100 $flow $fhigh
+* The default solver is kept, because KLU breaks .noise. A linear sweep ends exactly at the upper
+* edge, where a sweep by decades stops at its last whole step below it.
+noise v(outp, outn) vsp lin 300 $flow $fhigh
 let total = onoise_total*1e6
 echo "output_noise_uvrms = $&total"
 .endc

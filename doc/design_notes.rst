@@ -463,6 +463,18 @@ a greatest of 1.079 (runs/model_steps.txt); the steps bench gave 0.9725 to
 50 MHz is 294.9 uVrms against the noise bench's 289.7 uVrms, and varies from
 294.7 to 303.0 uVrms over the g1 words (runs/model_noise_tt.csv).
 
+Noise bench sweep
+-----------------
+
+The noise bench integrated the output noise with a sweep of 100 points a
+decade from the lower -3 dB edge, which ngspice ends at its last whole step
+below the upper edge (58.78 MHz against 59.43 MHz at tt), so it left out about
+1.5 % of the noise: 289.7 uVrms in the sign-off run of 2026-12-24 01:08 UTC.
+The noise curve's own integral over the whole passband gave 294.0 uVrms. The
+bench now sweeps linearly with 300 points, which ends exactly at the edge, and
+gives 294.3 uVrms at tt (``signoff sim signoff/biquad.toml noise --corner tt``,
+03:55 UTC). The stretch row stays missed against its 250 uVrms.
+
 CPU time of the sign-off run
 ----------------------------
 
