@@ -473,7 +473,7 @@ below the upper edge (58.78 MHz against 59.43 MHz at tt), so it left out about
 The noise curve's own integral over the whole passband gave 294.0 uVrms. The
 bench now sweeps linearly with 300 points, which ends exactly at the edge, and
 gives 294.3 uVrms at tt (``signoff sim signoff/biquad.toml noise --corner tt``,
-03:55 UTC). The stretch row stays missed against its 250 uVrms.
+03:44 UTC). The stretch row stays missed against its 250 uVrms.
 
 CPU time of the sign-off run
 ----------------------------
