@@ -6,9 +6,23 @@ CONFIG := signoff/biquad.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test netlist signoff response retune offset layout extract clean
+.PHONY: all check test netlist signoff response retune offset layout extract top clean
 
-all: layout extract netlist test
+all: layout extract top netlist test
+
+# top cell: tune_reg synthesised onto the kit's standard cells, as a SPICE subcircuit beside biquad,
+# with the nodesets and keepers of its nets for the benches and the unit tails of the extracted gm1 inside it
+# Yosys runs with a short TMPDIR, because abc hangs under a long one.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+top:
+	mkdir -p build/top
+	TMPDIR=/tmp yosys -q -l build/top/yosys.log -c flow/tune_reg/netlist.tcl
+	$(PYTHON) tools/top_netlist.py build/top/tune_reg.json $(STDCELL)/spice/sg13g2_stdcell.spice build/top/tune_reg.spice \
+		--liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --state build/top/tune_reg_state.spice \
+		--instance xtop.xlogic --word g1=g1w --word g2=g2w --word g1_in=g1w --word g2_in=g2w \
+		--tie clk=0 --tie load=0 --reset rst_n=reset_first --keep hold_words
+	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/top/gm1_guesses_top.spice \
+		xtop.xfilter.xgint,xtop.xfilter.xgfb guess_tail1
 
 # parse the whole filter once, so a broken netlist fails before the sign-off
 netlist:

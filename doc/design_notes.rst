@@ -425,6 +425,39 @@ Layout generator traps
   configuration outside the project), and the lines leave the schematic when
   the extracted gm1 is returned to the filter.
 
+Operating points of the register
+--------------------------------
+
+The top cell simulates tune_reg on the PDK's standard-cell transistors. From
+a zero start, Newton did not converge on the kit's flops (two flops in a
+chain, or one flop with its reset asserted, already gave NaN), so ngspice fell
+back to gmin stepping. Gmin stepping ignores the nodesets, and every flop then
+came out with Q low whatever word the nodesets asked for. With the filter in
+the same circuit the operating point went on to source stepping and took about
+150 s at typical (development runs of 03:10 UTC). A nodeset of exactly 0 V on a
+flop's storage node also made Newton fail.
+
+tools/top_netlist.py therefore writes a nodeset for every net of the register
+and for the storage nodes of every flop, 50 mV inside the rails, at the levels
+that the logic settles to with the bench's words held, or in reset. Newton then
+converges directly, in about 15 s with the filter, and the register holds the
+word of the nodesets (development runs of 03:12 UTC at typical, g1 word 1001).
+
+Nodesets alone were not enough at slow. One trial word of the 50 MHz search
+still fell to gmin stepping, read 37.1 MHz at g1 word 1100 against 40.5 MHz at
+1000, and the search ended on 1101 (``signoff sim signoff/biquad.toml function
+--corner slow`` of 03:23 UTC). Each storage node now also has a 5 kohm keeper to
+its held level, a behavioural current source that the function bench turns off
+for the transient, so the held word is the only operating point.
+
+The function bench on the top cell runs longer than on the filter alone. The
+register adds about 450 transistors, and the transient grows by the 70 ns of
+reset and load before the copy. With 0.1 ns steps it timed out after 10 minutes
+at slow (``signoff sim signoff/biquad.toml function --corner slow`` of 03:35
+UTC). The steps are now limited to 0.2 ns, twice the output grid, and the clock
+stops two edges after the copy. At typical this moved the figure from 19.57 to
+19.56 dB (development runs of 03:48 UTC).
+
 CPU time of the sign-off run
 ----------------------------
 

@@ -41,6 +41,7 @@ so a bench can open the common-mode loop at the sense inputs.
 | buffer | cells/buffer.spice | inp inn outp outn vbp vdd vss |
 | biquad_nodes (C1, C2 and the wiring of nodes A and B) | cells/biquad.spice | ap an bp bn vss |
 | biquad | cells/biquad.spice | inp inn outp outn g1b0..g1b3 g2b0..g2b3 vcm vdd vss |
+| top (tune_reg on standard cells and biquad) | cells/top.spice | inp inn outp outn clk rst_n load g1_in0..g1_in3 g2_in0..g2_in3 vcm vdd vss |
 
 ## Results
 
@@ -181,9 +182,41 @@ and the detailed-route violations. The sign-off runs it as the flow bench. In
 the clean-clone CI run of 2026-12-24 00:28 UTC the block is 100 by 100 um
 with 54 standard cells. Its inputs are asynchronous to
 clk, so each is bounded to one clock period with no hold check, and g1 and g2
-are bounded the same way, because the filter takes them as static levels. The
-top cell that joins tune_reg's netlist to biquad is not built yet, and stands
-in signoff/pending.
+are bounded the same way, because the filter takes them as static levels.
+
+### Top cell
+
+The top cell (cells/top.spice) joins tune_reg, synthesised onto the PDK's
+standard cells, to biquad, with g1[k] on g1bk and g2[k] on g2bk. To build
+tune_reg's transistor netlist, run
+
+    make top
+
+Yosys maps rtl/tune_reg.sv onto the typical Liberty of sg13g2_stdcell
+(flow/tune_reg/netlist.tcl), and tools/top_netlist.py turns its JSON netlist
+into the subcircuit tune_reg in build/top/tune_reg.spice, with each cell's pins
+in the order of the PDK's SPICE netlist and a copy of every cell it uses. The
+sign-off takes that file as a leaf cell, and the function bench simulates the
+register on sg13_lv transistors.
+
+The converter also writes build/top/tune_reg_state.spice, a nodeset for every
+net of the register and for the storage nodes of every flop, at the levels
+that the logic settles to with the bench's words held (or in reset where the
+deck's parameter reset_first is 1), and a 5 kohm keeper on each storage node
+that pulls it to the held word while the parameter hold_words is 1. A flop's
+state at an operating point is otherwise whatever Newton lands on, and ngspice
+could not solve the kit's flops from a zero start without gmin stepping, which
+ignores nodesets.
+
+The function bench (benches/function.sp, on the fixture benches/top.spice)
+finds the g1 word nearest 50 MHz with AC analyses, in which the keepers hold
+the register at each trial word, and checks the bits at the operating point of
+the word found. For the transient the keepers are switched off. rst_n is
+asserted for the first 5 ns, load is high from 15 to 65 ns, and a 20 ns clock
+gives five rising edges from 10 ns. The register copies both words on the edge
+at 70 ns, and the three tones, which run from the start, are measured from
+150 ns later. The deck prints no figure unless the bits read the reset word
+(0111, 1000) at 60 ns and the loaded words at the end of the run.
 
 ## Tests
 
@@ -191,9 +224,9 @@ To run the tests, run
 
     make check
 
-which builds and extracts the layout, runs the unit tests of the measurement
-scripts, of the placement check and of the extraction tools, an operating
-point of the whole filter, and then
+which builds and extracts the layout, builds the top cell's register, runs
+the unit tests of the measurement scripts, of the placement check and of the
+extraction and netlist tools, an operating point of the whole filter, and then
 `signoff run` on signoff/biquad.toml and signoff/gm1.toml at the five locked
 corners, and prints signoff/pending. The clean-clone run of .ci/run of
 2026-12-24 01:08 UTC, with an empty HOME on this machine's 8 cores, took
