@@ -13,7 +13,6 @@ vsn sn sn2 dc 0 ac -0.5 sin(0 {-amp/2} {ftone/3})
 vsn2 sn2 sn3 sin(0 {-amp/2} {ftone})
 vsn3 sn3 vcm sin(0 {-amp/2} {3*ftone})
 .save v(outp) v(outn)
-.save v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xtop.g2b0) v(xtop.g2b1) v(xtop.g2b2) v(xtop.g2b3)
 
 .include benches/guesses_top.spice
 .include benches/word50.spice
@@ -21,28 +20,9 @@ vsn3 sn3 vcm sin(0 {-amp/2} {3*ftone})
 .control
 set num_threads=1
 
-* register state at the word found
+* centre frequency and gain at that word
 alterparam g1w = $word
 reset
-op
-let supply = v(vdd)
-let bad = 0
-foreach k 0 1 2 3
-  let want1 = floor($word/2^$k) - 2*floor($word/2^($k+1))
-  let want2 = floor(8/2^$k) - 2*floor(8/2^($k+1))
-  if abs(v(xtop.g1b$k)/supply - want1) > 0.1
-    let bad = bad + 1
-  end
-  if abs(v(xtop.g2b$k)/supply - want2) > 0.1
-    let bad = bad + 1
-  end
-end
-if bad > 0
-  echo "register does not hold g1 word $word and g2 word 8 at the operating point"
-  quit
-end
-
-* centre frequency and gain at that word
 let fa = $fword*0.94
 let fb = $fword*1.1
 set fa = $&fa
@@ -62,14 +42,14 @@ set f0 = $&f0
 set amp = $&amp
 
 * reset and load through the register under equal tones, 200 mVpp at the output from the centre tone alone
-* The register copies the words on the third clock edge after the rise of load, at 70 ns. The tones run
+* The register copies the words on the third clock edge after the rise of load, at 64 ns. The tones run
 * from the start, so the window opens 150 ns after the copy.
 alterparam reset_first = 1
 alterparam hold_words = 0
 alterparam ftone = $f0
 alterparam amp = $amp
 reset
-let loaded = 70e-9
+let loaded = 64e-9
 let settle = loaded + 150e-9
 let stop = settle + 6/$f0
 set settle = $&settle
@@ -82,7 +62,7 @@ linearize v(outp) v(outn) v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g
 
 * bits in the reset word before the copy and at the words at the end
 let supply = v(vdd)[0]
-let before = 600
+let before = 500
 let last = length(time) - 1
 let bad = 0
 foreach k 0 1 2 3
@@ -104,7 +84,7 @@ foreach k 0 1 2 3
   end
 end
 if bad > 0
-  echo "register bits differ from the reset word at 60 ns or from g1 word $word and g2 word 8 at the end"
+  echo "register bits differ from the reset word at 50 ns or from g1 word $word and g2 word 8 at the end"
   quit
 end
 

@@ -5,9 +5,9 @@
 * register drivers
 * The words g1w and g2w sit on g1_in and g2_in throughout. With reset_first=0 rst_n is high and clk and load
 * are low at the operating point, and with hold_words=1 keepers hold the register at the words.
-* The clock stops after five edges, two past the copy at 70 ns, because every edge costs run time.
-.param reset_first=0 hold_words=1 trelease=5n tload=15n tdrop=65n tperiod=20n
-vclk clk 0 pulse(0 {vdd} {tperiod/2} 100p 100p {tperiod/2-100p} {tperiod} 5)
+* The clock stops after five edges, one past the copy at 64 ns, because every edge costs run time.
+.param reset_first=0 hold_words=1 trelease=2n tload=6n tdrop=56n tfirst=4n tperiod=20n
+vclk clk 0 pulse(0 {vdd} {tfirst} 100p 100p {tperiod/2-100p} {tperiod} 5)
 vrst rst_n 0 pwl(0 {vdd*(1-reset_first)} {trelease} {vdd*(1-reset_first)} {trelease+100p} {vdd})
 vload load 0 pwl(0 0 {tload} 0 {tload+100p} {vdd} {tdrop} {vdd} {tdrop+100p} 0)
 vg10 g1_in0 0 {vdd*bit(g1w,0)}

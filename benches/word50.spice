@@ -20,6 +20,10 @@ end
 set fword = $&fz
 
 * bisect for the last word below 50 MHz
+* Each f0 is kept in the const plot, which outlives the analyses, so the word above the result is not
+* simulated twice.
+setplot const
+let word50_f0 = vector(16)*0
 foreach b 8 4 2 1
   let trial = $word + $b
   set trialword = $&trial
@@ -33,6 +37,7 @@ foreach b 8 4 2 1
     echo "no phase zero between 10 and 200 MHz at g1 word $trialword"
     quit
   end
+  let const.word50_f0[$trialword] = fz
   let fmhz = fz/1e6
   echo "g1 word $trialword: f0 $&fmhz MHz"
   if fz <= 50e6
@@ -45,15 +50,18 @@ end
 if $word < 15
   let next = $word + 1
   set nextword = $&next
-  alterparam g1w = $nextword
-  reset
-  ac dec 20 10e6 200e6
-  let phase = ph(v(outp) - v(outn))
-  let fz = 0
-  meas ac fz when phase=0 fall=1
+  let fz = const.word50_f0[$nextword]
   if fz = 0
-    echo "no phase zero between 10 and 200 MHz at g1 word $nextword"
-    quit
+    alterparam g1w = $nextword
+    reset
+    ac dec 20 10e6 200e6
+    let phase = ph(v(outp) - v(outn))
+    let fz = 0
+    meas ac fz when phase=0 fall=1
+    if fz = 0
+      echo "no phase zero between 10 and 200 MHz at g1 word $nextword"
+      quit
+    end
   end
   let fmhz = fz/1e6
   echo "g1 word $nextword: f0 $&fmhz MHz"

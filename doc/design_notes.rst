@@ -451,12 +451,16 @@ its held level, a behavioural current source that the function bench turns off
 for the transient, so the held word is the only operating point.
 
 The function bench on the top cell runs longer than on the filter alone. The
-register adds about 450 transistors, and the transient grows by the 70 ns of
-reset and load before the copy. With 0.1 ns steps it timed out after 10 minutes
-at slow (``signoff sim signoff/biquad.toml function --corner slow`` of 03:35
-UTC). The steps are now limited to 0.2 ns, twice the output grid, and the clock
-stops two edges after the copy. At typical this moved the figure from 19.57 to
-19.56 dB (development runs of 03:48 UTC).
+register adds about 450 transistors, and the transient grows by the reset and
+load before the copy. With 0.1 ns steps it timed out after 10 minutes at slow
+(``signoff sim signoff/biquad.toml function --corner slow`` of 03:35 UTC). The
+steps are now limited to 0.2 ns, twice the output grid, which moved the figure
+at typical from 19.57 to 19.56 dB (development runs of 03:48 UTC). The clock
+stops one edge after the copy, the copy comes at 64 ns, and the 50 MHz search
+keeps each f0 it measures, so the word above the result is not simulated a
+second time. At slow_bcs every operating point that starts from the fixed
+guesses fails gmin and source stepping and ends in a transient operating point,
+on the filter alone as well (about 90 s).
 
 CPU time of the sign-off run
 ----------------------------

@@ -209,14 +209,15 @@ could not solve the kit's flops from a zero start without gmin stepping, which
 ignores nodesets.
 
 The function bench (benches/function.sp, on the fixture benches/top.spice)
-finds the g1 word nearest 50 MHz with AC analyses, in which the keepers hold
-the register at each trial word, and checks the bits at the operating point of
-the word found. For the transient the keepers are switched off. rst_n is
-asserted for the first 5 ns, load is high from 15 to 65 ns, and a 20 ns clock
-gives five rising edges from 10 ns. The register copies both words on the edge
-at 70 ns, and the three tones, which run from the start, are measured from
-150 ns later. The deck prints no figure unless the bits read the reset word
-(0111, 1000) at 60 ns and the loaded words at the end of the run.
+checks at its first operating point that the register's outputs equal the
+words on its inputs, and finds the g1 word nearest 50 MHz with AC analyses, in
+which the keepers hold the register at each trial word. For the transient the
+keepers are switched off. rst_n is asserted for the first 2 ns, load is high
+from 6 to 56 ns, and a 20 ns clock gives five rising edges from 4 ns. The
+register copies both words on the edge at 64 ns, and the three tones, which
+run from the start, are measured from 150 ns later. The deck prints no figure
+unless the bits read the reset word (0111, 1000) at 50 ns and the loaded words
+at the end of the run.
 
 ## Tests
 
