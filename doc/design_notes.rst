@@ -462,6 +462,41 @@ second time. At slow_bcs every operating point that starts from the fixed
 guesses fails gmin and source stepping and ends in a transient operating point,
 on the filter alone as well (about 90 s).
 
+The runs ``signoff sim signoff/biquad.toml function --corner CORNER`` of
+04:28 to 04:44 UTC on the extracted gm1 gave these figures and CPU times
+(``/usr/bin/time``). At slow_bcs the bench does not finish within its 10
+minutes (run of 04:22 UTC), so function_corners is not measured there. Its
+operating points take most of that time: the search and the AC analysis at the
+word found ended after about 7 minutes in a development run of 04:37 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - g1 word
+     - Selectivity (dB)
+     - CPU seconds
+   * - tt
+     - 1001
+     - 19.56
+     - 282
+   * - slow
+     - 1011
+     - 20.50
+     - 422
+   * - fast
+     - 0111
+     - 18.45
+     - 284
+   * - slow_bcs
+     - 1000
+     - none, timed out
+     - 611
+   * - fast_wcs
+     - 1011
+     - 19.18
+     - 294
+
 CPU time of the sign-off run
 ----------------------------
 
