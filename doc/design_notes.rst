@@ -463,7 +463,7 @@ guesses fails gmin and source stepping and ends in a transient operating point,
 on the filter alone as well (about 90 s).
 
 The runs ``signoff sim signoff/biquad.toml function --corner CORNER`` of
-04:28 to 04:44 UTC on the extracted gm1 gave these figures and CPU times
+04:20 to 04:44 UTC on the extracted gm1 gave these figures and CPU times
 (``/usr/bin/time``). At slow_bcs the bench does not finish within its 10
 minutes (run of 04:22 UTC), so function_corners is not measured there. Its
 operating points take most of that time: the search and the AC analysis at the
