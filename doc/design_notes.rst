@@ -465,9 +465,11 @@ on the filter alone as well (about 90 s).
 The runs ``signoff sim signoff/biquad.toml function --corner CORNER`` of
 04:20 to 04:44 UTC on the extracted gm1 gave these figures and CPU times
 (``/usr/bin/time``). At slow_bcs the bench does not finish within its 10
-minutes (run of 04:22 UTC), so function_corners is not measured there. Its
-operating points take most of that time: the search and the AC analysis at the
-word found ended after about 7 minutes in a development run of 04:37 UTC.
+minutes (run of 04:22 UTC), so function_corners is not measured there. Run by
+hand without the time limit, the same deck gave 20.35 dB in 649 CPU seconds,
+of which the transient took 228 and the operating points of the search and of
+the AC analysis at the word found most of the rest (development run of 04:37
+UTC).
 
 .. list-table::
    :header-rows: 1
