@@ -475,6 +475,80 @@ bench now sweeps linearly with 300 points, which ends exactly at the edge, and
 gives 294.3 uVrms at tt (``signoff sim signoff/biquad.toml noise --corner tt``,
 03:44 UTC). The stretch row stays missed against its 250 uVrms.
 
+Operating points of the register
+--------------------------------
+
+The top cell simulates tune_reg on the PDK's standard-cell transistors. From
+a zero start, Newton did not converge on the kit's flops (two flops in a
+chain, or one flop with its reset asserted, already gave NaN), so ngspice fell
+back to gmin stepping. Gmin stepping ignores the nodesets, and every flop then
+came out with Q low whatever word the nodesets asked for. With the filter in
+the same circuit the operating point went on to source stepping and took about
+150 s at typical (development runs of 03:10 UTC). A nodeset of exactly 0 V on a
+flop's storage node also made Newton fail.
+
+tools/top_netlist.py therefore writes a nodeset for every net of the register
+and for the storage nodes of every flop, 50 mV inside the rails, at the levels
+that the logic settles to with the bench's words held, or in reset. Newton then
+converges directly, in about 15 s with the filter, and the register holds the
+word of the nodesets (development runs of 03:12 UTC at typical, g1 word 1001).
+
+Nodesets alone were not enough at slow. One trial word of the 50 MHz search
+still fell to gmin stepping, read 37.1 MHz at g1 word 1100 against 40.5 MHz at
+1000, and the search ended on 1101 (``signoff sim signoff/biquad.toml function
+--corner slow`` of 03:23 UTC). Each storage node now also has a 5 kohm keeper to
+its held level, a behavioural current source that the function bench turns off
+for the transient, so the held word is the only operating point.
+
+The function bench on the top cell runs longer than on the filter alone. The
+register adds about 450 transistors, and the transient grows by the reset and
+load before the copy. With 0.1 ns steps it timed out after 10 minutes at slow
+(``signoff sim signoff/biquad.toml function --corner slow`` of 03:35 UTC). The
+steps are now limited to 0.2 ns, twice the output grid, which moved the figure
+at typical from 19.57 to 19.56 dB (development runs of 03:48 UTC). The clock
+stops one edge after the copy, the copy comes at 64 ns, and the 50 MHz search
+keeps each f0 it measures, so the word above the result is not simulated a
+second time. At slow_bcs every operating point that starts from the fixed
+guesses fails gmin and source stepping and ends in a transient operating point,
+on the filter alone as well (about 90 s).
+
+The runs ``signoff sim signoff/biquad.toml function --corner CORNER`` of
+04:20 to 04:44 UTC on the extracted gm1 gave these figures and CPU times
+(``/usr/bin/time``). At slow_bcs the bench does not finish within its 10
+minutes (run of 04:22 UTC), so function_corners is not measured there. Run by
+hand without the time limit, the same deck gave 20.35 dB in 649 CPU seconds,
+of which the transient took 228 and the operating points of the search and of
+the AC analysis at the word found most of the rest (development run of 04:37
+UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - g1 word
+     - Selectivity (dB)
+     - CPU seconds
+   * - tt
+     - 1001
+     - 19.56
+     - 282
+   * - slow
+     - 1011
+     - 20.50
+     - 422
+   * - fast
+     - 0111
+     - 18.45
+     - 284
+   * - slow_bcs
+     - 1000
+     - none, timed out
+     - 611
+   * - fast_wcs
+     - 1011
+     - 19.18
+     - 294
+
 CPU time of the sign-off run
 ----------------------------
 
