@@ -271,7 +271,10 @@ from 6 to 56 ns, and a 20 ns clock gives five rising edges from 4 ns. The
 register copies both words on the edge at 64 ns, and the three tones, which
 run from the start, are measured from 150 ns later. The deck prints no figure
 unless the bits read the reset word (0111, 1000) at 50 ns and the loaded words
-at the end of the run.
+at the end of the run. Note that the row's g2 word 1000 is also the reset word, and that the
+word nearest 50 MHz at the fast corner is the reset word 0111, so there the
+load changes no bit, and a slip between g2[1] and g2[2], both 0 in either
+word, is not seen at any corner.
 
 ## Tests
 
