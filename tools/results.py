@@ -29,8 +29,8 @@ def verdict(name, runs=RUNS):
     return report["verdict"], stamp, report.get("figures", {})
 
 
-def table(name):
-    path = os.path.join(RUNS, name, "spec", "table.md")
+def table(name, runs=RUNS):
+    path = os.path.join(runs, name, "spec", "table.md")
     if not os.path.isfile(path):
         raise SystemExit(f"results: {path} is missing, run make signoff first")
     rows = open(path).read().strip()
@@ -39,9 +39,10 @@ def table(name):
     return rows
 
 
-def main():
-    biquad, biquad_stamp, _ = verdict("biquad")
-    gm1, gm1_stamp, figures = verdict("gm1")
+def main(argv):
+    runs = argv[1] if len(argv) > 1 else RUNS
+    biquad, biquad_stamp, _ = verdict("biquad", runs)
+    gm1, gm1_stamp, figures = verdict("gm1", runs)
     if "gm1.area_um2" not in figures:
         raise SystemExit("results: the gm1 report has no figure gm1.area_um2 from its LVS")
     area = float(figures["gm1.area_um2"])
@@ -53,18 +54,20 @@ def main():
         f"project's crossing rows. In every transistor row of the filter both gm1 instances are the "
         f"extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB "
         f"are schematics with estimated wire loads, so the sign-off's status column says 'on the "
-        f"schematic' for the mixed netlist. gm1's own row runs gm1 extracted with the bias schematic. "
+        f"schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's "
+        f"standard-cell transistors, and the model row compares the Python model with the transistors. "
+        f"gm1's own row runs gm1 extracted with the bias schematic. "
         f"tools/results.py "
         f"writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands "
         f"in signoff/pending.",
         "",
         "The filter, signoff/biquad.toml:",
         "",
-        table("biquad"),
+        table("biquad", runs),
         "",
         "gm1 alone, signoff/gm1.toml:",
         "",
-        table("gm1"),
+        table("gm1", runs),
         "",
         f"Area of the drawn gm1 from the LVS of the same run (gm1.area_um2): {area:,.0f} um2.",
         END,
@@ -75,8 +78,8 @@ def main():
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
     with open(README, "w") as handle:
         handle.write(text)
-    print("results: README.md tables from build/signoff/biquad and build/signoff/gm1")
+    print(f"results: README.md tables from {runs}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
