@@ -44,7 +44,8 @@ def read_tone(path):
     """Tone frequency in Hz and the start of the analysis window in s."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
-    fields = open(path).read().split()
+    with open(path) as handle:
+        fields = handle.read().split()
     if len(fields) != 2:
         raise MeasurementError(f"{path}: expected frequency and window start")
     try:
@@ -117,8 +118,10 @@ def read_f0(path, count=16):
     """Centre frequency of each word, in word order, on one line."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read()
     try:
-        values = [float(field) for field in open(path).read().split()]
+        values = [float(field) for field in text.split()]
     except ValueError:
         raise MeasurementError(f"{path}: not a number")
     if len(values) != count:

@@ -93,7 +93,9 @@ def read_phase(path):
     if not os.path.isfile(path):
         raise BenchError(f"model: no phase record {path}")
     rows = []
-    for number, line in enumerate(open(path), 1):
+    with open(path) as handle:
+        text = handle.read().splitlines()
+    for number, line in enumerate(text, 1):
         fields = line.split()
         if not fields:
             continue

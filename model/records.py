@@ -158,7 +158,9 @@ def unit_spread(samples, seeds):
             handle.write(f".option seed={seed}\n")
         run_deck(folder, "units", unit_deck(header, samples))
         found = {}
-        for line in open(os.path.join(folder, "units.txt")):
+        with open(os.path.join(folder, "units.txt")) as handle:
+            printed = handle.read().splitlines()
+        for line in printed:
             fields = line.replace(",", " ").split()
             if len(fields) >= 4 and fields[0].startswith("g") and fields[1] == "=":
                 found[fields[0]] = complex(float(fields[2]), float(fields[3]))
@@ -205,7 +207,8 @@ def steps(draws, seed):
         for edge, number in zip(edges, counts):
             handle.write(f"{edge:.2f} {number}\n")
         handle.write(f"below 0.70: {int(np.sum(ratios < 0.70))}, above 1.30: {int(np.sum(ratios >= 1.30))}\n")
-    print(open(path).read())
+    with open(path) as handle:
+        print(handle.read())
     plot_steps(path, os.path.join(ROOT, "doc", "model_steps.png"))
     return ratios
 
@@ -214,7 +217,8 @@ def read_histogram(path):
     """Bin edges and counts of the step-ratio histogram in a steps record."""
     if not os.path.isfile(path):
         raise RecordError(f"records: no steps record {path}")
-    lines = open(path).read().splitlines()
+    with open(path) as handle:
+        lines = handle.read().splitlines()
     try:
         start = next(index for index, line in enumerate(lines) if line.startswith("step ratio histogram")) + 1
     except StopIteration:
@@ -242,7 +246,8 @@ def plot_steps(path, png):
 
     edges, counts = read_histogram(path)
     width = edges[1] - edges[0]
-    stamp = open(path).readline().split("run of ")[-1].strip()
+    with open(path) as handle:
+        stamp = handle.readline().split("run of ")[-1].strip()
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.bar(edges + width / 2, counts, width=width * 0.9, color="tab:blue")
     axes.axvline(0.5, color="tab:red", linewidth=1)

@@ -105,7 +105,8 @@ class Steps(unittest.TestCase):
     def test_wrong_count(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "f0.txt")
-            open(path, "w").write("1e7 2e7 3e7")
+            with open(path, "w") as handle:
+                handle.write("1e7 2e7 3e7")
             with self.assertRaises(measure.MeasurementError):
                 measure.read_f0(path)
 

@@ -150,7 +150,9 @@ wrdata h.txt h
 
 def read_complex(path):
     rows = []
-    for line in open(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    for line in lines:
         fields = line.split()
         if len(fields) >= 3:
             try:
