@@ -4,7 +4,8 @@ distortion at the g1 word nearest 50 MHz, 200 mVpp out
 .include cells/biquad.spice
 .include benches/filter.spice
 .param g1w=0 g2w=8 amp=0 ftone=50e6
-.options method=gear reltol=1e-4
+* KLU gives the same figures as the default solver, most runs in about half the time
+.options method=gear reltol=1e-4 klu
 vsp sp vcm dc 0 ac 0.5 sin(0 {amp/2} {ftone})
 vsn sn vcm dc 0 ac -0.5 sin(0 {-amp/2} {ftone})
 .save v(outp) v(outn)

@@ -5,7 +5,8 @@ three equal tones at f0/3, f0 and 3 f0 through the top cell, with the words load
 .include cells/top.spice
 .include benches/top.spice
 .param g1w=0 g2w=8 amp=0 ftone=50e6
-.options method=gear reltol=1e-4
+* KLU gives the same figures as the default solver, most runs in about half the time
+.options method=gear reltol=1e-4 klu
 vsp sp sp2 dc 0 ac 0.5 sin(0 {amp/2} {ftone/3})
 vsp2 sp2 sp3 sin(0 {amp/2} {ftone})
 vsp3 sp3 vcm sin(0 {amp/2} {3*ftone})

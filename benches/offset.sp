@@ -4,7 +4,8 @@ output offset with both words 0000
 .include cells/biquad.spice
 .include benches/filter.spice
 .param g1w=0 g2w=0
-.options method=gear reltol=1e-4
+* KLU gives the same figures as the default solver, most runs in about half the time
+.options method=gear reltol=1e-4 klu
 vsp sp vcm 0
 vsn sn vcm 0
 .save v(outp) v(outn)

@@ -4,7 +4,8 @@ tuning range at g2 word 1000
 .include cells/biquad.spice
 .include benches/filter.spice
 .param g1w=0 g2w=8
-.options method=gear reltol=1e-4
+* KLU gives the same figures as the default solver, most runs in about half the time
+.options method=gear reltol=1e-4 klu
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 .save v(outp) v(outn)

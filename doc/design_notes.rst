@@ -549,6 +549,23 @@ UTC).
      - 19.18
      - 294
 
+KLU in the transient and AC benches
+-----------------------------------
+
+The clean-clone CI run of 2026-12-24 04:50 UTC, the first with the model
+bench, its fault and the function bench on the top cell, took 42 min 22 s and
+16,102 CPU seconds, past the 30 minutes of the budget. The model's decks had
+run a third faster with KLU, so the bandwidth, distortion, function, offset,
+power, ringdown, steps and tuning benches were run once each with KLU at one
+corner (``signoff sim``, 05:33 UTC) and compared with that CI run: every figure
+came out the same to its printed digits (for example the decay ratio 1.5662
+at slow_bcs, THD -51.02 dBc at slow, selectivity 20.35 dB at slow_bcs), and the
+runs took 276 s against 708 s (function at slow_bcs), 200 s against 395 s
+(distortion at slow), 53 s against 104 s (tuning at slow) and 58 s against
+80 s (offset at tt), the ringdown bench alone about the same. Those benches now
+use KLU. The noise bench keeps the default solver, because KLU breaks .noise,
+and the cmfb bench too, because its first operating point failed with KLU.
+
 CPU time of the sign-off run
 ----------------------------
 
