@@ -76,7 +76,7 @@ curve-noise:
 	$(PYTHON) tools/noise_curve.py --corner tt
 
 # both words changed under a running tone
-retune:
+retune: layout extract top
 	$(PYTHON) tools/retune.py --corner $(CORNER)
 
 # output offset over 200 mismatch samples at typical, recorded in runs/offset_tt.txt

@@ -3,21 +3,27 @@
 .func bit(w, k) = floor(w/2^k) - 2*floor(w/2^(k+1))
 
 * register drivers
-* The words g1w and g2w sit on g1_in and g2_in throughout. With reset_first=0 rst_n is high and clk and load
-* are low at the operating point, and with hold_words=1 keepers hold the register at the words.
-* The clock stops after five edges, one past the copy at 64 ns, because every edge costs run time.
-.param reset_first=0 hold_words=1 trelease=2n tload=6n tdrop=56n tfirst=4n tperiod=20n
-vclk clk 0 pulse(0 {vdd} {tfirst} 100p 100p {tperiod/2-100p} {tperiod} 5)
+* The words g1w and g2w sit on g1_in and g2_in. With reset_first=0 rst_n is high and clk and load are low at
+* the operating point, and with hold_words=1 keepers hold the register at the words.
+* The clock stops after nclock edges, by default five, one past the copy at 64 ns, because every edge costs
+* run time. A second load, for the retune run, rises at tload2 after g1_in and g2_in change to g1next and
+* g2next at tword; by default both lie past the end of every bench and the words stay.
+.param reset_first=0 hold_words=1 trelease=2n tload=6n tdrop=56n tfirst=4n tperiod=20n nclock=5
+.param g1next=-1 g2next=-1 tword=1 tload2=1 tdrop2=1.05
+.func next1(k) = bit(g1next < 0 ? g1w : g1next, k)
+.func next2(k) = bit(g2next < 0 ? g2w : g2next, k)
+vclk clk 0 pulse(0 {vdd} {tfirst} 100p 100p {tperiod/2-100p} {tperiod} {nclock})
 vrst rst_n 0 pwl(0 {vdd*(1-reset_first)} {trelease} {vdd*(1-reset_first)} {trelease+100p} {vdd})
-vload load 0 pwl(0 0 {tload} 0 {tload+100p} {vdd} {tdrop} {vdd} {tdrop+100p} 0)
-vg10 g1_in0 0 {vdd*bit(g1w,0)}
-vg11 g1_in1 0 {vdd*bit(g1w,1)}
-vg12 g1_in2 0 {vdd*bit(g1w,2)}
-vg13 g1_in3 0 {vdd*bit(g1w,3)}
-vg20 g2_in0 0 {vdd*bit(g2w,0)}
-vg21 g2_in1 0 {vdd*bit(g2w,1)}
-vg22 g2_in2 0 {vdd*bit(g2w,2)}
-vg23 g2_in3 0 {vdd*bit(g2w,3)}
+vload load 0 pwl(0 0 {tload} 0 {tload+100p} {vdd} {tdrop} {vdd} {tdrop+100p} 0
++ {tload2} 0 {tload2+100p} {vdd} {tdrop2} {vdd} {tdrop2+100p} 0)
+vg10 g1_in0 0 pwl(0 {vdd*bit(g1w,0)} {tword} {vdd*bit(g1w,0)} {tword+100p} {vdd*next1(0)})
+vg11 g1_in1 0 pwl(0 {vdd*bit(g1w,1)} {tword} {vdd*bit(g1w,1)} {tword+100p} {vdd*next1(1)})
+vg12 g1_in2 0 pwl(0 {vdd*bit(g1w,2)} {tword} {vdd*bit(g1w,2)} {tword+100p} {vdd*next1(2)})
+vg13 g1_in3 0 pwl(0 {vdd*bit(g1w,3)} {tword} {vdd*bit(g1w,3)} {tword+100p} {vdd*next1(3)})
+vg20 g2_in0 0 pwl(0 {vdd*bit(g2w,0)} {tword} {vdd*bit(g2w,0)} {tword+100p} {vdd*next2(0)})
+vg21 g2_in1 0 pwl(0 {vdd*bit(g2w,1)} {tword} {vdd*bit(g2w,1)} {tword+100p} {vdd*next2(1)})
+vg22 g2_in2 0 pwl(0 {vdd*bit(g2w,2)} {tword} {vdd*bit(g2w,2)} {tword+100p} {vdd*next2(2)})
+vg23 g2_in3 0 pwl(0 {vdd*bit(g2w,3)} {tword} {vdd*bit(g2w,3)} {tword+100p} {vdd*next2(3)})
 
 * top cell
 vdd vdd 0 {vdd}

@@ -152,6 +152,134 @@ Electrical characteristics
 
 .. datasheet table begin
 
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 07:18 UTC. Typical is the
+tt corner. The least and greatest are taken over the five corners, or over the
+mismatch samples where the condition names them. tools/datasheet.py writes this
+table from the run's values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - centre frequency, lowest
+     - g1 0000, g2 1000
+     - 14.69
+     - 16.97
+     - 19.68
+     - MHz
+     - transistors, gm1 extracted
+   * - centre frequency, highest
+     - g1 1111, g2 1000
+     - 65.65
+     - 74.85
+     - 85.45
+     - MHz
+     - transistors, gm1 extracted
+   * - -3 dB bandwidth, narrowest
+     - g1 word nearest 50 MHz, g2 0000
+     - 3.553
+     - 5.697
+     - 7.613
+     - MHz
+     - transistors, gm1 extracted
+   * - -3 dB bandwidth, widest
+     - g1 word nearest 50 MHz, g2 1111
+     - 18.14
+     - 20.88
+     - 23.67
+     - MHz
+     - transistors, gm1 extracted
+   * - selectivity, f0 over f0/3 and 3 f0
+     - equal tones, g2 1000, transient
+     - 18.45
+     - 19.56
+     - 20.5
+     - dB
+     - transistors, gm1 extracted
+   * - total harmonic distortion
+     - 200 mVpp at f0, g2 1000
+     - -57.93
+     - -54.99
+     - -51.02
+     - dBc
+     - transistors, gm1 extracted
+   * - loop decay ratio after a pulse
+     - g1 1111, g2 0000
+     - 0.08
+     - 0.3085
+     - 1.566
+     -
+     - transistors, gm1 extracted
+   * - CMFB phase margin, least
+     - every code and transconductor
+     - 80.65
+     - 80.65
+     - 84.96
+     - deg
+     - transistors, gm1 extracted
+   * - bias start-up time
+     - to 2 % of final current
+     - 0.3637
+     - 0.6341
+     - 1.227
+     - us
+     - transistors, gm1 extracted
+   * - supply power
+     - both words 1111, tt only
+     - 3.094
+     - 3.094
+     - 3.094
+     - mW
+     - transistors, gm1 extracted
+   * - output noise over the passband
+     - g2 1000, tt only
+     - 294.3
+     - 294.3
+     - 294.3
+     - uVrms
+     - transistors, gm1 extracted
+   * - model f0 error, largest
+     - all g1 words, g2 1000
+     - 0.3384
+     - 0.3384
+     - 0.6899
+     - %
+     - model against transistors
+   * - f0 step over its ideal step, smallest
+     - 10 mismatch samples at tt, least 0.9725
+     - 0.9725
+     -
+     - 0.977
+     -
+     - transistors, gm1 extracted
+   * - f0 step over its ideal step, largest
+     - 10 mismatch samples at tt, greatest 1.043
+     - 1.033
+     -
+     - 1.043
+     -
+     - transistors, gm1 extracted
+   * - differential output offset
+     - both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma, 3 sigma 17.38
+     - -16.75
+     -
+     - 17.38
+     - mV
+     - transistors, gm1 extracted
+   * - gm1 area
+     - from its LVS
+     -
+     - 71,069
+     -
+     - um2
+     - gm1 layout
+
 .. datasheet table end
 
 Curves

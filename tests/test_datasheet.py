@@ -31,6 +31,20 @@ class Values(unittest.TestCase):
         self.assertEqual(datasheet.sample_figures(self.values, "step_smallest"), (0.97, 0.99))
         self.assertEqual(datasheet.sample_figures(self.values, "output_offset"), (-12.0, 16.5))
 
+    def test_three_sigma_band_either_way(self):
+        print("datasheet: ends of the 3 sigma band in either order")
+        band = "tt, 3sigma of 30 samples"
+        self.assertEqual(datasheet.sample_figures({"output_offset": {band: [16.5, -12.0]}}, "output_offset"),
+                         (-12.0, 16.5))
+        with self.assertRaises(SystemExit):
+            datasheet.sample_figures({"output_offset": {band: [16.5]}}, "output_offset")
+
+    def test_two_values_at_a_corner_fail(self):
+        values = {"thd": {corner: [-50.0] for corner in datasheet.CORNERS}}
+        values["thd"]["fast"].append(-40.0)
+        with self.assertRaises(SystemExit):
+            datasheet.corner_figures(values, "thd", False)
+
     def test_table_names_its_run(self):
         figures = {"spec.step_smallest": 0.97, "spec.step_largest": 1.05, "spec.output_offset": 17.4}
         stamp = datetime.datetime(2026, 12, 24, 5, 0, tzinfo=datetime.timezone.utc)

@@ -76,5 +76,45 @@ class Settling(unittest.TestCase):
             retune.load(os.path.join(HERE, "cases", "no_such_record.txt"))
 
 
+def register(g1, g2, supply=1.2, count=200):
+    """Time, supply and the eight register bits held at the words g1 and g2."""
+    time = np.arange(count) * 1e-9
+    bits = np.array([supply * ((g1 >> k) & 1) for k in range(4)] + [supply * ((g2 >> k) & 1) for k in range(4)])
+    return time, np.full(count, supply), np.tile(bits, (count, 1))
+
+
+class Register(unittest.TestCase):
+    def test_copy_on_the_third_edge_after_load(self):
+        # the function bench's load rises at 6 ns and the register copies at 64 ns
+        self.assertAlmostEqual(retune.copy_edge(6e-9), 64e-9, delta=1e-12)
+        self.assertAlmostEqual(retune.copy_edge(246e-9), 304e-9, delta=1e-12)
+        self.assertAlmostEqual(retune.copy_edge(250e-9, first=5e-9, period=10e-9), 275e-9, delta=1e-12)
+
+    def test_held_words_have_no_errors(self):
+        time, supply, bits = register(0b0111, 0b1000)
+        self.assertEqual(retune.word_errors(time, supply, bits, 100e-9, 0b0111, 0b1000), [])
+
+    def test_swapped_bits_are_named_in_both_orders(self):
+        time, supply, bits = register(0b0100, 0b1000)
+        self.assertEqual(retune.word_errors(time, supply, bits, 100e-9, 0b0010, 0b1000), ["g1b1", "g1b2"])
+        time, supply, bits = register(0b0111, 0b0010)
+        self.assertEqual(retune.word_errors(time, supply, bits, 100e-9, 0b0111, 0b0100), ["g2b1", "g2b2"])
+
+    def test_bits_scale_with_the_supply(self):
+        time, supply, bits = register(0b1000, 0b0001, supply=1.08)
+        self.assertEqual(retune.word_errors(time, supply, bits, 50e-9, 0b1000, 0b0001), [])
+        self.assertEqual(retune.word_errors(time, supply * 2, bits, 50e-9, 0b1000, 0b0001), ["g1b3", "g2b0"])
+
+    def test_time_outside_the_record_fails(self):
+        time, supply, bits = register(0b0111, 0b1000)
+        with self.assertRaises(retune.RecordError):
+            retune.word_errors(time, supply, bits, 1e-6, 0b0111, 0b1000)
+
+    def test_missing_or_garbled_bits_fail(self):
+        for name in ("no_such_bits.txt", "retune_bits_two_columns.txt", "retune_bits_garbled.txt"):
+            with self.assertRaises(retune.RecordError):
+                retune.load_bits(os.path.join(HERE, "cases", name))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -34,7 +34,9 @@ ROWS = [
 SAMPLED = [
     ("step_smallest", "f0 step over its ideal step, smallest", "10 mismatch samples at tt", "", "least"),
     ("step_largest", "f0 step over its ideal step, largest", "10 mismatch samples at tt", "", "greatest"),
-    ("output_offset", "differential output offset", "both words 0000, 30 mismatch samples at tt", "mV", "3 sigma"),
+    ("output_offset", "differential output offset",
+     "both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma", "mV",
+     "3 sigma"),
 ]
 
 
@@ -58,7 +60,7 @@ def read_values(path):
                 value = float(entry["value"])
             except ValueError:
                 raise DatasheetError(f"datasheet: {path} line {number} has value {entry['value']!r}")
-            values.setdefault(entry["row"], {})[entry["where"]] = value
+            values.setdefault(entry["row"], {}).setdefault(entry["where"], []).append(value)
     return values
 
 
@@ -69,16 +71,26 @@ def corner_figures(values, row, tt_only):
     missing = [corner for corner in needed if corner not in found]
     if missing:
         raise DatasheetError(f"datasheet: row {row} has no value at {', '.join(missing)}")
-    numbers = [found[corner] for corner in needed]
-    return min(numbers), found["tt"], max(numbers)
+    for corner in needed:
+        if len(found[corner]) != 1:
+            raise DatasheetError(f"datasheet: row {row} has {len(found[corner])} values at {corner}")
+    numbers = [found[corner][0] for corner in needed]
+    return min(numbers), found["tt"][0], max(numbers)
 
 
 def sample_figures(values, row):
-    """Least and greatest of a row over its mismatch samples at tt."""
-    found = {where: value for where, value in values.get(row, {}).items() if where.startswith("tt sample ")}
-    if not found:
-        raise DatasheetError(f"datasheet: row {row} has no mismatch samples")
-    return min(found.values()), max(found.values())
+    """Least and greatest of a row over its mismatch samples at tt, or the two ends of its 3 sigma band
+    (the mean less and plus 3 sigma), which the sign-off writes in place of the samples."""
+    found = values.get(row, {})
+    samples = [value for where, entries in found.items() if where.startswith("tt sample ") for value in entries]
+    if samples:
+        return min(samples), max(samples)
+    bands = [entries for where, entries in found.items() if re.fullmatch(r"tt, 3sigma of \d+ samples", where)]
+    if len(bands) == 1 and len(bands[0]) == 2:
+        return min(bands[0]), max(bands[0])
+    if bands:
+        raise DatasheetError(f"datasheet: row {row} has a 3 sigma band without exactly two ends")
+    raise DatasheetError(f"datasheet: row {row} has no mismatch samples")
 
 
 def number(value):
@@ -108,14 +120,14 @@ def table(values, figures, area, stamp):
     for row, parameter, condition, unit, source in ROWS:
         least, typical, greatest = corner_figures(values, row, "tt only" in condition)
         lines += [f"   * - {parameter}", f"     - {condition}", f"     - {number(least)}",
-                  f"     - {number(typical)}", f"     - {number(greatest)}", f"     - {unit}", f"     - {source}"]
+                  f"     - {number(typical)}", f"     - {number(greatest)}", f"     - {unit}".rstrip(), f"     - {source}"]
     for row, parameter, condition, unit, statistic in SAMPLED:
         least, greatest = sample_figures(values, row)
         key = f"spec.{row}"
         if key not in figures:
             raise DatasheetError(f"datasheet: the report has no figure {key}")
         lines += [f"   * - {parameter}", f"     - {condition}, {statistic} {number(figures[key])}",
-                  f"     - {number(least)}", "     -", f"     - {number(greatest)}", f"     - {unit}",
+                  f"     - {number(least)}", "     -", f"     - {number(greatest)}", f"     - {unit}".rstrip(),
                   f"     - {TRANSISTORS}"]
     lines += [
         f"   * - gm1 area",

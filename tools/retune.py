@@ -1,4 +1,4 @@
-"""Both words changed while a tone runs."""
+"""Both words changed while a tone runs, loaded through the top cell's register."""
 
 import argparse
 import datetime
@@ -11,21 +11,33 @@ import numpy as np
 import spice
 
 BODY = """
-.include {root}/benches/filter.spice
-.param g1w={before} g2w={before} g1next={after} g2next={after} tswitch={switch}
-.options method=gear reltol=1e-4
+.include {root}/build/top/tune_reg.spice
+.include {root}/cells/top.spice
+.include {root}/benches/top.spice
+.param g1w={before} g2w={before} g1next={after} g2next={after}
+.param tword={tword} tload2={tload2} tdrop2={tdrop2} nclock={nclock}
+.options method=gear reltol=1e-4 klu
 vsp sp vcm dc 0 sin(0 50m {tone})
 vsn sn vcm dc 0 sin(0 -50m {tone})
-.save v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(outp) v(outn)
+.save v(xtop.xfilter.ap) v(xtop.xfilter.an) v(xtop.xfilter.bp) v(xtop.xfilter.bn) v(outp) v(outn)
+.include {root}/benches/guesses_top.spice
 .control
+* reset and both loads through the register, the tone running from the start
+alterparam reset_first = 1
+alterparam hold_words = 0
+reset
 tran 0.1n {stop} 0 0.1n
-linearize v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(outp) v(outn)
-let cma = (v(xdut.ap) + v(xdut.an))/2
-let cmb = (v(xdut.bp) + v(xdut.bn))/2
+linearize v(xtop.xfilter.ap) v(xtop.xfilter.an) v(xtop.xfilter.bp) v(xtop.xfilter.bn) v(outp) v(outn) v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xtop.g2b0) v(xtop.g2b1) v(xtop.g2b2) v(xtop.g2b3)
+let cma = (v(xtop.xfilter.ap) + v(xtop.xfilter.an))/2
+let cmb = (v(xtop.xfilter.bp) + v(xtop.xfilter.bn))/2
 let out = v(outp) - v(outn)
 wrdata retune.txt cma cmb out
+wrdata bits.txt v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xtop.g2b0) v(xtop.g2b1) v(xtop.g2b2) v(xtop.g2b3)
 .endc
 """
+
+# the clock of the top cell's fixture: first rising edge and period
+FIRST_EDGE, PERIOD = 4e-9, 20e-9
 
 
 class RecordError(Exception):
@@ -39,6 +51,38 @@ def load(path):
     if data.ndim != 2 or data.shape[1] < 6 or data.shape[0] < 100:
         raise RecordError(f"{path}: expected at least 100 rows of time and three signals")
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def load_bits(path):
+    """Time, supply and the eight register bits g1b0 to g1b3 and g2b0 to g2b3."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise RecordError(f"{path}: not a table of numbers: {error}")
+    if data.ndim != 2 or data.shape[1] < 18 or data.shape[0] < 100:
+        raise RecordError(f"{path}: expected at least 100 rows of time, supply and eight bits")
+    return data[:, 0], data[:, 1], data[:, 3:18:2]
+
+
+def copy_edge(rise, first=FIRST_EDGE, period=PERIOD):
+    """Clock edge on which the register copies the words: the third rising edge after the rise of load."""
+    after = int(np.floor((rise - first) / period)) + 1
+    return first + (after + 2) * period
+
+
+def word_errors(time, supply, bits, at, g1, g2):
+    """Register bits that differ from the words g1 and g2 at the time at, each as a name."""
+    if not time[0] <= at <= time[-1]:
+        raise RecordError(f"no record at {at * 1e9:.1f} ns")
+    index = int(np.searchsorted(time, at))
+    errors = []
+    for column, (name, word, bit) in enumerate([("g1", g1, k) for k in range(4)] + [("g2", g2, k) for k in range(4)]):
+        want = (word >> bit) & 1
+        if abs(bits[index, column] / supply[index] - want) > 0.1:
+            errors.append(f"{name}b{bit}")
+    return errors
 
 
 def excursion(time, value, switch, final_from):
@@ -91,15 +135,29 @@ def main():
     parser.add_argument("--folder", help="simulation folder, build/retune/CORNER by default")
     options = parser.parse_args()
 
-    switch, stop = 300e-9, 1000e-9
+    # The first load, from the reset word to the words before, copies at 64 ns. The inputs change to the words
+    # after at 150 ns, and the second load rises at 246 ns, so the register copies them at 304 ns.
+    tword, tload2 = 150e-9, 246e-9
+    tdrop2 = tload2 + 50e-9
+    switch, stop = copy_edge(tload2), 1000e-9
+    nclock = int(round((switch - FIRST_EDGE) / PERIOD)) + 2   # one edge past the copy
     folder = options.folder or os.path.join(spice.ROOT, "build", "retune", options.corner)
-    print(f"retune: words {options.before:04b} to {options.after:04b} at {switch * 1e9:.0f} ns, "
-          f"tone {options.tone / 1e6:.1f} MHz, corner {options.corner}")
+    print(f"retune: words {options.before:04b} to {options.after:04b} loaded through the register at "
+          f"{switch * 1e9:.0f} ns, tone {options.tone / 1e6:.1f} MHz, corner {options.corner}")
     started = clock.time()
-    spice.run("retune under a running tone",
-              BODY.format(root=spice.ROOT, before=options.before, after=options.after, switch=switch,
-                          tone=options.tone, stop=stop), options.corner, folder)
+    spice.run("retune under a running tone, words loaded through the top cell's register",
+              BODY.format(root=spice.ROOT, before=options.before, after=options.after, tword=tword,
+                          tload2=tload2, tdrop2=tdrop2, nclock=nclock, tone=options.tone, stop=stop),
+              options.corner, folder)
     print(f"retune: transient took {clock.time() - started:.0f} s")
+
+    # the register holds the words before just ahead of the copy, and the words after at the end
+    time, supply, bits = load_bits(os.path.join(folder, "bits.txt"))
+    for at, word in ((switch - 5e-9, options.before), (time[-1], options.after)):
+        errors = word_errors(time, supply, bits, at, word, word)
+        if errors:
+            raise SystemExit(f"retune: register bits {', '.join(errors)} differ from word {word:04b} "
+                             f"at {at * 1e9:.0f} ns")
 
     time, node_a, node_b, out = load(os.path.join(folder, "retune.txt"))
     # ten tone periods, so that each half of the window holds whole periods of the ripple that the
@@ -107,8 +165,10 @@ def main():
     final_from = stop - 10 / options.tone
     command = " ".join(["python3", "tools/retune.py"] + sys.argv[1:])
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"# {command}, run {date}, gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic",
-             f"words {options.before:04b} to {options.after:04b} on both g1 and g2 at {switch * 1e9:.0f} ns, "
+    lines = [f"# {command}, run {date}, gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic, "
+             "words loaded through tune_reg on the kit's standard cells in the top cell",
+             f"words {options.before:04b} to {options.after:04b} on both g1 and g2, copied by the register at "
+             f"{switch * 1e9:.0f} ns, "
              f"tone {options.tone / 1e6:.1f} MHz, corner {options.corner}"]
     for name, value in (("node A", node_a), ("node B", node_b)):
         peak, final = excursion(time, value, switch, final_from)

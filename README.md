@@ -46,7 +46,7 @@ so a bench can open the common-mode loop at the sense inputs.
 ## Results
 
 <!-- results begin -->
-The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-24 01:35 UTC (verdict SIGNOFF OPEN) and `signoff run signoff/gm1.toml` of 2026-12-24 01:21 UTC (verdict SIGNOFF OPEN), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances are the extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. gm1's own row runs gm1 extracted with the bias schematic. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
+The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-24 07:18 UTC (verdict SIGNOFF OPEN) and `signoff run signoff/gm1.toml` of 2026-12-24 07:02 UTC (verdict SIGNOFF OPEN), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances are the extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 extracted with the bias schematic. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
 
 The filter, signoff/biquad.toml:
 
@@ -56,25 +56,25 @@ The filter, signoff/biquad.toml:
 | centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 65.65 | MHz | slow | 65.65 | 85.452 | met on the schematic |
 | smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9725 |  | tt sample 10 | 0.9725 | 0.977 | met on the schematic |
 | largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0426 |  | tt sample 5 | 1.033 | 1.0426 | met on the schematic |
-| -3 dB bandwidth at g2 word 0000 | at most 8 | 7.6125 | MHz | fast_wcs | 3.553 | 7.6125 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000 | at most 8 | 7.6126 | MHz | fast_wcs | 3.553 | 7.6126 | met on the schematic |
 | -3 dB bandwidth at g2 word 1111 | at least 18 | 18.14 | MHz | slow | 18.14 | 23.666 | met on the schematic |
 | total harmonic distortion at the buffer output | at most -35 | -51.02 | dBc | slow | -57.93 | -51.02 | met on the schematic |
 | total harmonic distortion at the buffer output | at most -40 | -51.02 | dBc | slow | -57.93 | -51.02 | met on the schematic (stretch) |
 | differential DC offset at the buffer output | at least -15, at most 15 | 17.377 | mV | tt, 3sigma of 30 samples | -16.749 | 17.377 | missed on the schematic |
 | least CMFB loop phase margin over all codes and transconductors | at least 55 | 80.648 | deg | tt | 80.648 | 84.957 | met on the schematic |
 | supply power of the whole filter, from a transient | at most 4 | 3.094 | mW | tt | 3.094 | 3.094 | met on the schematic |
-| differential output noise integrated over the -3 dB passband | at most 250 | 289.72 | uVrms | tt | 289.72 | 289.72 | missed on the schematic (stretch) |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 19.57 | dB | tt | 19.57 | 19.57 | met on the schematic |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 18.47 | dB | fast | 18.47 | 20.55 | met on the schematic |
+| differential output noise integrated over the -3 dB passband | at most 250 | 294.33 | uVrms | tt | 294.33 | 294.33 | missed on the schematic (stretch) |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 19.56 | dB | tt | 19.56 | 19.56 | met on the schematic |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 18.45 | dB | fast | 18.45 | 20.5 | met on the schematic |
 | later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000 | at most 0.5 | 1.5662 |  | slow_bcs | 0.08 | 1.5662 | missed on the schematic |
 | time from the end of the supply ramp until the bias current is within 2 % of its final value, from zero | at most 5 | 1.2271 | us | slow | 0.36366 | 1.2271 | met on the schematic |
-| largest f0 error of the model against transistors over all g1 words, g2 word 1000 | at most 3 |  | % |  |  |  | not measured |
+| largest f0 error of the model against transistors over all g1 words, g2 word 1000 | at most 3 | 0.6899 | % | slow_bcs | 0.3384 | 0.6899 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners | at least 0 | 18.571 | ns | tt | 18.571 | 18.571 | met |
 | worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.1482 | ns | tt | 0.1482 | 0.1482 | met |
 | detailed-route DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| -3 dB bandwidth at g2 word 0000, slow corner at 85 C | at most 8 | 6.9263 | MHz | slow temp=85 | 6.9263 | 6.9263 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000, slow corner at 85 C | at most 8 | 6.9264 | MHz | slow temp=85 | 6.9264 | 6.9264 | met on the schematic |
 | -3 dB bandwidth at g2 word 0000, fast corner at 1.08 V | at most 8 | 6.5985 | MHz | fast vdd=1.08 | 6.5985 | 6.5985 | met on the schematic |
 | -3 dB bandwidth at g2 word 0000, slow corner at 1.32 V | at most 8 | 6.3884 | MHz | slow vdd=1.32 | 6.3884 | 6.3884 | met on the schematic |
 | later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000, fast corner at -40 C | at most 0.5 | 1.3242 |  | fast temp=-40 vdd=1.08 | 0.9066 | 1.3242 | missed on the schematic |
@@ -292,9 +292,11 @@ corners, and prints signoff/pending. The clean-clone run of .ci/run of
 for both configurations.
 
 `make retune CORNER=tt` changes both words from 0111 to 1000 under a running
-50 MHz tone and records the common-mode excursion of nodes A and B and their
-settling time in runs/retune_tt.txt (runs/retune_slow.txt for the slow
-corner). `make offset` runs the offset bench over 200 mismatch samples at tt
+50 MHz tone, loading them through the top cell's register (reset, a first
+load of 0111, a second load of 1000 copied at 304 ns), checks the register's
+bits before and after the copy, and records the common-mode excursion of
+nodes A and B and their settling time in runs/retune_tt.txt
+(runs/retune_slow.txt for the slow corner). `make offset` runs the offset bench over 200 mismatch samples at tt
 and records the 3 sigma offset and the spread in runs/offset_tt.txt.
 
 ## Documents
