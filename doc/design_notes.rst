@@ -166,6 +166,16 @@ two 50 ns halves of a 100 ns window, 2.5 tone periods each. The window is
 now ten tone periods, and the settling time is taken on the mean over one
 tone period (24.4 and 26.9 ns at tt).
 
+The retune run now loads both words through the top cell's register, as the
+filter is used: reset, a first load of 0111 on both words, and a second load
+of 1000 that the register copies at 304 ns on the third clock edge after the
+rise of load, with the register's bits checked before and after the copy.
+The register's output edges are slower than the ideal 100 ps steps of the
+earlier run, and the dips came out a little smaller: 104.2 mV at node A and
+129.6 mV at node B at tt, settled within 5 mV in 24.3 and 26.7 ns, and 80.3
+and 113.1 mV at slow, in 26.0 and 30.3 ns (runs/retune_tt.txt of 07:30 UTC
+and runs/retune_slow.txt of 07:37 UTC, 553 s of transient each).
+
 Integrator at the crossed passive corners
 -----------------------------------------
 
@@ -566,6 +576,43 @@ runs took 276 s against 708 s (function at slow_bcs), 200 s against 395 s
 use KLU. The noise bench keeps the default solver, because KLU breaks .noise,
 and the cmfb bench too, because its first operating point failed with KLU.
 
+Function bench on the top cell at the crossings
+-----------------------------------------------
+
+The function bench on the top cell, with the words loaded by the register,
+was run once at each supply and temperature crossing that the specification's
+ranges allow (``signoff sim signoff/biquad.toml function --corner fast --at
+vdd=1.08``, ``--corner fast --at temp=-40``, ``--corner slow --at temp=85``
+and ``--corner slow --at vdd=1.32``, four runs side by side from 07:21 UTC on
+the extracted gm1, with KLU). Each met both function rows, at least 12 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - g1 word
+     - Selectivity (dB)
+     - Seconds
+   * - fast at 1.08 V
+     - 1000
+     - 18.84
+     - 174
+   * - fast at -40 C
+     - 0111
+     - 19.08
+     - 248
+   * - slow at 85 C
+     - 1100
+     - 19.77
+     - 180
+   * - slow at 1.32 V
+     - 1010
+     - 19.38
+     - 204
+
+At fast and -40 C the word found is the reset word 0111 again, so there the
+load changes no g1 bit; at the other three it does.
+
 CPU time of the sign-off run
 ----------------------------
 
@@ -579,75 +626,105 @@ clean-clone run of ``.ci/run`` of 2026-12-24 01:08 UTC, on the extracted gm1,
 with the crossing rows, the logic and flow benches and gm1's own
 configuration running beside the filter's (27 min 3 s, 11,714 CPU seconds
 by ``time``; the per-bench seconds add up to more, because the runs shared
-the cores).
+the cores). The third is the clean-clone run of ``.ci/run`` of 2026-12-24
+06:51 UTC, with the transient and AC benches solved by KLU, the function
+bench on the top cell, the model bench and the three planted faults (27 min
+3 s, 9,966 CPU seconds by ``time``), its seconds taken from the run folders'
+file times in the same way.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs (schematic / extracted)
+     - Runs (schematic / extracted / KLU)
      - Seconds, schematic
      - Seconds, extracted gm1
+     - Seconds, extracted gm1, KLU
    * - offset (30 samples at tt)
      - 30
      - 1,108
      - 2,036
+     - 1,395
    * - steps (10 samples at tt)
      - 10
      - 1,006
      - 2,028
-   * - function
+     - 1,331
+   * - function (on the top cell in the third)
      - 5
      - 963
      - 1,354
+     - 1,044
    * - cmfb
      - 5
      - 932
      - 2,163
+     - 2,360
    * - distortion
      - 5
      - 797
      - 1,647
+     - 1,020
    * - ringdown
-     - 5 / 7
+     - 5 / 7 / 7
      - 426
      - 833
+     - 584
    * - bandwidth
-     - 5 / 8
+     - 5 / 8 / 8
      - 291
      - 959
+     - 474
    * - tuning
      - 5
      - 132
      - 422
+     - 238
    * - noise (tt)
      - 1
      - 71
      - 100
+     - 65
    * - power (tt)
      - 1
      - 21
      - 44
+     - 22
    * - startup
      - 5
      - 5
      - 5
+     - 5
+   * - model
+     - none / none / 5
+     - none
+     - none
+     - 652
    * - flow
-     - none / 1
+     - none / 1 / 1
      - none
      - 56
+     - 55
    * - logic
-     - none / 1
+     - none / 1 / 1
      - none
      - 0 (Icarus)
+     - 0 (Icarus)
    * - cmfb_gm1 (gm1's configuration)
-     - none / 5
+     - none / 5 / 5
      - none
      - 1,474
+     - 1,201
+   * - planted faults (three in the third run)
+     - not counted / not counted / 17
+     - not counted
+     - not counted
+     - 598
    * - all
-     - 77 / 89
+     - 77 / 89 / 111
      - 5,752
      - 13,120
+     - 11,044
 
 On the extracted gm1 a run of the filter takes about twice as long as on the
 schematic, even with the fingers merged: the extraction adds 3,473 wiring

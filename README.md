@@ -287,9 +287,10 @@ the unit tests of the measurement scripts, of the placement check and of the
 extraction and netlist tools, an operating point of the whole filter, and then
 `signoff run` on signoff/biquad.toml and signoff/gm1.toml at the five locked
 corners, and prints signoff/pending. The clean-clone run of .ci/run of
-2026-12-24 01:08 UTC, with an empty HOME on this machine's 8 cores, took
-27 min 3 s and 11,714 CPU seconds (``time``), and ended with SIGNOFF OPEN
-for both configurations.
+2026-12-24 06:51 UTC, with an empty HOME on this machine's 8 cores, took
+27 min 3 s and 9,966 CPU seconds (``time``), passed its 211 unit tests, and
+ended with SIGNOFF OPEN for both configurations; every planted fault was
+caught.
 
 `make retune CORNER=tt` changes both words from 0111 to 1000 under a running
 50 MHz tone, loading them through the top cell's register (reset, a first
