@@ -12,30 +12,10 @@ vsn sn vcm dc 0 ac -0.5 sin(0 {-amp/2} {ftone})
 
 .include benches/guesses.spice
 .include benches/word50.spice
+.include benches/peak.spice
 
 .control
 set num_threads=1
-
-* centre frequency and gain at that word
-alterparam g1w = $word
-reset
-let fa = $fword*0.94
-let fb = $fword*1.1
-set fa = $&fa
-set fb = $&fb
-ac lin 50 $fa $fb
-let m = vm(outp, outn)
-let slope = deriv(m)
-let f0 = 0
-meas ac f0 when slope=0 fall=1
-if f0 = 0
-  echo "no response peak near the phase zero"
-  quit
-end
-meas ac gain find m at=f0
-let amp = 0.1/gain
-set f0 = $&f0
-set amp = $&amp
 
 * tone at f0, sized for 200 mVpp at the output
 alterparam ftone = $f0

@@ -17,30 +17,10 @@ vsn3 sn3 vcm sin(0 {-amp/2} {3*ftone})
 
 .include benches/guesses_top.spice
 .include benches/word50.spice
+.include benches/peak.spice
 
 .control
 set num_threads=1
-
-* centre frequency and gain at that word
-alterparam g1w = $word
-reset
-let fa = $fword*0.94
-let fb = $fword*1.1
-set fa = $&fa
-set fb = $&fb
-ac lin 50 $fa $fb
-let m = vm(outp, outn)
-let slope = deriv(m)
-let f0 = 0
-meas ac f0 when slope=0 fall=1
-if f0 = 0
-  echo "no response peak near the phase zero"
-  quit
-end
-meas ac gain find m at=f0
-let amp = 0.1/gain
-set f0 = $&f0
-set amp = $&amp
 
 * reset and load through the register under equal tones, 200 mVpp at the output from the centre tone alone
 * The register copies the words on the third clock edge after the rise of load, at 64 ns. The tones run
@@ -63,7 +43,8 @@ linearize v(outp) v(outn) v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g
 
 * bits in the reset word before the copy and at the words at the end
 let supply = v(vdd)[0]
-let before = 500
+* the sample at 50 ns, after the release of reset and before the copy, on the linearized grid
+let before = floor(50e-9/(time[1] - time[0]) + 0.5)
 let last = length(time) - 1
 let bad = 0
 foreach k 0 1 2 3

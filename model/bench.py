@@ -8,6 +8,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import spice  # noqa: E402
 
 from model import blocks  # noqa: E402
 from model.biquad import ModelError  # noqa: E402
@@ -28,14 +31,6 @@ def environment():
     if missing:
         raise BenchError(f"model: {', '.join(missing)} not set; run through signoff")
     return {name: os.environ[name] for name in names}
-
-
-def spiceinit():
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
 
 
 def simulate(folder, name, text):
@@ -149,7 +144,7 @@ def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
+        handle.write(spice.spiceinit())
 
     # characterise the blocks
     simulate(folder, "blocks", blocks.deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT))

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import spice  # noqa: E402
 from model import blocks  # noqa: E402
-from model.bench import simulate, spiceinit  # noqa: E402
+from model.bench import simulate  # noqa: E402
 from model.biquad import ModelError, half_power_edges, step_ratios  # noqa: E402
 
 LEAVES = ["gm2_unit", "cmfb", "bias", "buffer"]
@@ -35,13 +35,14 @@ def stamp(command):
 def run_deck(folder, name, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
+        handle.write(spice.spiceinit())
     return simulate(folder, name, text)
 
 
 def corner_files(corner, folder, mismatch=False):
-    """Header and leaf netlist of a corner, as the sign-off hands them to a command bench."""
-    os.makedirs(folder, exist_ok=True)
+    """Header and leaf netlist of a corner, as the sign-off hands them to a command bench, in an emptied
+    folder, so that a deck which stops early leaves no older output to be read."""
+    spice.fresh(folder)
     lines = spice.corner_lines(corner, models=os.path.join(spice.kit(), "models"))
     if mismatch:
         lines = [line.replace(" mos_tt", " mos_tt_mismatch").replace(" res_typ", " res_typ_mismatch")

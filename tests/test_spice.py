@@ -132,5 +132,28 @@ class Header(unittest.TestCase):
         self.assertIn(".lib", text)
 
 
+class FreshFolder(unittest.TestCase):
+    def test_old_output_is_removed(self):
+        os.makedirs(spice.BUILD, exist_ok=True)
+        with tempfile.TemporaryDirectory(dir=spice.BUILD) as parent:
+            folder = os.path.join(parent, "run")
+            os.makedirs(folder)
+            with open(os.path.join(folder, "wave.txt"), "w") as handle:
+                handle.write("0 1\n")
+            spice.fresh(folder)
+            self.assertTrue(os.path.isdir(folder))
+            self.assertEqual(os.listdir(folder), [])
+
+    def test_folders_outside_build_are_refused(self):
+        with tempfile.TemporaryDirectory() as outside:
+            with open(os.path.join(outside, "keep.txt"), "w") as handle:
+                handle.write("kept\n")
+            for folder in (outside, spice.ROOT, spice.BUILD, os.path.join(spice.BUILD, "..", "runs")):
+                with self.assertRaises(SystemExit):
+                    spice.fresh(folder)
+            self.assertTrue(os.path.isfile(os.path.join(outside, "keep.txt")))
+            self.assertTrue(os.path.isdir(os.path.join(spice.ROOT, "runs")))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,15 +8,7 @@ import curve_measure as measure
 import curve_record as record
 import spice
 
-BODY = """
-.include {root}/benches/filter.spice
-.param g1w=0 g2w=8
-.options method=gear reltol=1e-4
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
-.save v(outp) v(outn)
-.include {root}/benches/guesses.spice
-.include {root}/benches/word50.spice
+BODY = record.ac_filter("g1w=0 g2w=8") + """.include {root}/benches/word50.spice
 .control
 set num_threads=1
 alterparam g1w = $word

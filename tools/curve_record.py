@@ -5,7 +5,6 @@ import datetime
 import io
 import os
 import resource
-import shutil
 import sys
 import time
 
@@ -14,6 +13,23 @@ import spice
 RUNS = os.path.join(spice.ROOT, "runs")
 DOC = os.path.join(spice.ROOT, "doc")
 NETLIST = "gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic"
+
+# The filter in the benches' fixture with its starting guesses, driven by 1 V of differential AC input, as
+# the AC curves run it. {root} is left for the script's own format.
+AC_FILTER = """
+.include {root}/benches/filter.spice
+.param PARAMS
+.options method=gear reltol=1e-4
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+.save v(outp) v(outn)
+.include {root}/benches/guesses.spice
+"""
+
+
+def ac_filter(params):
+    """The AC fixture's lines with the deck's own parameters."""
+    return AC_FILTER.replace("PARAMS", params)
 
 
 class Run:
@@ -27,8 +43,6 @@ class Run:
         self.cpu = 0.0
 
     def simulate(self, title, body, corner, folder):
-        # clear the folder, so that a deck which stops early leaves no older output to be read
-        shutil.rmtree(folder, ignore_errors=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         begun = time.time()
         log = spice.run(title, body, corner, folder)

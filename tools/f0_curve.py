@@ -8,15 +8,7 @@ import curve_measure as measure
 import curve_record as record
 import spice
 
-BODY = """
-.include {root}/benches/filter.spice
-.param g1w=0 g2w=8
-.options method=gear reltol=1e-4
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
-.save v(outp) v(outn)
-.include {root}/benches/guesses.spice
-.control
+BODY = record.ac_filter("g1w=0 g2w=8") + """.control
 set num_threads=1
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam g1w = $word

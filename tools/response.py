@@ -19,15 +19,7 @@ echo "$word $fword" > word50.txt
 .endc
 """
 
-BODY = """
-.include {root}/benches/filter.spice
-.param g1w={g1} g2w={g2}
-.options method=gear reltol=1e-4
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
-.save v(outp) v(outn)
-.include {root}/benches/guesses.spice
-{search}
+BODY = record.ac_filter("g1w={g1} g2w={g2}") + """{search}
 .control
 set num_threads=1
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -132,7 +132,7 @@ def main():
     parser.add_argument("--before", type=int, default=7, help="both words before the change")
     parser.add_argument("--after", type=int, default=8, help="both words after the change")
     parser.add_argument("--tone", type=float, default=50e6)
-    parser.add_argument("--folder", help="simulation folder, build/retune/CORNER by default")
+    parser.add_argument("--folder", help="simulation folder inside build/, emptied first; build/retune/CORNER by default")
     options = parser.parse_args()
 
     # The first load, from the reset word to the words before, copies at 64 ns. The inputs change to the words

@@ -1,10 +1,12 @@
 """Runs ngspice decks on the filter outside the sign-off."""
 
 import os
+import shutil
 import subprocess
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
 LIMITS = os.path.join(ROOT, "signoff", "biquad.limits.toml")
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -104,9 +106,22 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def fresh(folder):
+    """Empty a run folder, so that a deck which stops early leaves no older output to be read.
+
+    Only a folder inside build/ is emptied; any other is refused.
+    """
+    path = os.path.realpath(folder)
+    build = os.path.realpath(BUILD)
+    if path == build or os.path.commonpath([path, build]) != build:
+        raise SystemExit(f"spice: {folder} is not a run folder inside {BUILD}")
+    shutil.rmtree(path, ignore_errors=True)
+    os.makedirs(path)
+
+
 def run(title, body, corner, folder):
-    """Write title, corner header and body to folder/run.sp, run ngspice there, return its log."""
-    os.makedirs(folder, exist_ok=True)
+    """Write title, corner header and body to an emptied folder/run.sp, run ngspice there, return its log."""
+    fresh(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     deck = os.path.join(folder, "run.sp")

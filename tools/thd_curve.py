@@ -18,28 +18,9 @@ vsn sn vcm dc 0 ac -0.5 sin(0 {{-amp/2}} {{ftone}})
 .save v(outp) v(outn)
 .include {root}/benches/guesses.spice
 .include {root}/benches/word50.spice
+.include {root}/benches/peak.spice
 .control
 set num_threads=1
-
-* response peak and gain at that word
-alterparam g1w = $word
-reset
-let fa = $fword*0.94
-let fb = $fword*1.1
-set fa = $&fa
-set fb = $&fb
-ac lin 50 $fa $fb
-let m = vm(outp, outn)
-let slope = deriv(m)
-let f0 = 0
-meas ac f0 when slope=0 fall=1
-if f0 = 0
-  echo "no response peak near the phase zero"
-  quit
-end
-meas ac gain find m at=f0
-set f0 = $&f0
-set gain = $&gain
 echo "$word $f0 $gain" > tone.txt
 
 * one short transient a swing, the tone at f0
