@@ -152,7 +152,7 @@ Electrical characteristics
 
 .. datasheet table begin
 
-From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 08:09 UTC. Typical is the
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 08:51 UTC. Typical is the
 tt corner. The least and greatest are taken over the five corners, or over the
 mismatch samples where the condition names them. tools/datasheet.py writes this
 table from the run's values.

@@ -46,7 +46,7 @@ so a bench can open the common-mode loop at the sense inputs.
 ## Results
 
 <!-- results begin -->
-The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-24 08:09 UTC (verdict SIGNOFF OPEN) and `signoff run signoff/gm1.toml` of 2026-12-24 07:54 UTC (verdict SIGNOFF OPEN), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances are the extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 extracted with the bias schematic. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
+The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-24 08:51 UTC (verdict SIGNOFF OPEN) and `signoff run signoff/gm1.toml` of 2026-12-24 08:36 UTC (verdict SIGNOFF OPEN), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances are the extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 extracted with the bias schematic. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
 
 The filter, signoff/biquad.toml:
 
@@ -287,8 +287,8 @@ the unit tests of the measurement scripts, of the placement check and of the
 extraction and netlist tools, an operating point of the whole filter, and then
 `signoff run` on signoff/biquad.toml and signoff/gm1.toml at the five locked
 corners, and prints signoff/pending. The clean-clone run of .ci/run of
-2026-12-24 07:44 UTC, with an empty HOME on this machine's 8 cores, took
-24 min 54 s and 9,355 CPU seconds (``time``), passed its 219 unit tests, and
+2026-12-24 08:26 UTC, with an empty HOME on this machine's 8 cores, took
+25 min 23 s and 9,278 CPU seconds (``time``), passed its 221 unit tests, and
 ended with SIGNOFF OPEN for both configurations; every planted fault was
 caught.
 
