@@ -32,7 +32,7 @@ xb3u7 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 xb3u8 inp inn outp outn b3 cmc vbp vbn vbcn vbcp vdd vss gm1_unit
 
 * cmc diode from the unit's own cmc device, so narrow-width effects track
-xmd cmc cmc vdd vdd sg13_lv_pmos w=8u l=0.25u ng=8   ; eight gm1 unit cmc devices at 2.75 uA
+xmd cmc cmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; eight gm1 unit cmc devices at 2.75 uA
 
 .ends gm1_array
 

@@ -11,7 +11,7 @@ array set size {
     switch     {2 0.13}
     pair       {6 0.5}
     pcascode   {4 0.5}
-    cmc        {1 0.25}
+    cmc        {2 0.5}
     inverterp  {0.5 0.13}
     sink       {5 2}
     ncascode   {4 0.15}
@@ -21,7 +21,7 @@ array set size {
     cmfbpair   {4 0.5}
     cmfbmirror {1 0.5}
     cmfbsense  {0.5 0.5}
-    diode      {1 0.25}
+    diode      {2 0.5}
 }
 set degeneration {0.5 17}
 set neutral {1.75 1.75}
