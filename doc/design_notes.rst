@@ -409,6 +409,49 @@ The rows stand in signoff/pending with these figures; the unit itself must
 gain at least 55 dB and a folding-node pole of at least 1.5 GHz, with less
 folding-node wiring, as the architecture's budgets ask.
 
+Output offset
+-------------
+
+The output offset comes from the g1 units of GM_INT. Their offset currents
+flow into node B, and the loop returns them to node A divided by GM_INT's
+transconductance at word 0000, which is only the four fixed units. At that
+word fifteen of the nineteen units are off, and an off unit still carries its
+sinks, its loads and its dummy pair halves, which take the whole tail current
+without degeneration. With the 20/2 um sink of 'Sink in triode' the 30 locked
+samples gave 17.38 mV at 3 sigma on the extracted gm1 (clean-clone run of
+08:26 UTC) and 200 samples 15.06 mV (runs/offset_tt.txt of 23:46 UTC).
+
+The off unit's offset current was split by device group, with the mismatch of
+every other group switched off (tools/unit/mismatch.py, 40 draws at tt,
+development runs of 15:00 to 15:15 UTC). With all groups the sigma was
+230 nA. The sinks gave 135 nA, the dummy halves 95 nA, the cmc devices 88 nA,
+the NMOS cascodes 38 nA and the loads 21 nA.
+
+1. The cmc devices went from 1/0.25 um to 2/0.5 um, the same W/L at four
+   times the area, and gm1's cmc diode from 8/0.25 um to 16/0.5 um in its
+   eight fingers. The cmc group fell to 46 nA and the whole unit to 206 nA,
+   and the 30 locked samples gave 12.95 mV (``signoff sim ... offset``,
+   14:52 UTC, 1,316 CPU seconds). Over 200 samples the offset is 13.46 mV at
+   3 sigma about a mean of 0.32 mV, with 4 samples beyond 10 mV and none
+   beyond 15 mV (``make offset``, runs/offset_tt.txt of 15:38 UTC, 9,086 CPU
+   seconds). The cmc line now carries four times the gate area, so the CMFB
+   margin at tt fell from 80.6 to 70.7 degrees at 22.8 dB of loop gain
+   (cmfb bench, 14:57 UTC, 506 CPU seconds). This change is kept.
+2. A sink of 24/2.5 um, the same Vdsat with a longer channel, cut the sink
+   group from 135 to 116 nA (the bias replica's sink left at 20/2 um in this
+   mismatch run). It also lowered the folding-node pole from 1.10
+   to 1.00 GHz and added 6.4 mrad of lag to G at 50 MHz (tools/unit/unit.py,
+   fast at 1.08 V, 15:05 UTC), while the narrowest bandwidth at fast_wcs
+   allows less than 4 mrad more. It was not kept.
+3. A sink of 28/2 um, wider at the same length, gave 168 nA. In strong
+   inversion the mismatch current goes with the square root of the current
+   over the length and does not fall with the width, so only a longer sink
+   helps, and at fast and 1.08 V the sink already sits 10 mV above its Vdsat.
+
+The 10 mV design target needs the sinks at about twice their length, which
+the NMOS stack under vcm cannot hold at 1.08 V, or less capacitance on the
+folding nodes to pay for their wider drains.
+
 Layout generator traps
 ----------------------
 
