@@ -5,6 +5,8 @@ file mkdir $outdir
 
 # device sizes, finger width and length in um
 # The generator's w is one finger, so each entry is the schematic's w over ng.
+# Both CMFB mirrors use the sense finger, so their ratios hold. cmfbtriode (about 150 kohm) and cmfbcap
+# (1.2 pF) set the slow mirror's pole near 1 MHz.
 array set size {
     tail       {4 2}
     load       {4 2}
@@ -19,8 +21,10 @@ array set size {
     invertern  {0.3 0.13}
     cmfbtail   {4 2}
     cmfbpair   {4 0.5}
-    cmfbmirror {1 0.5}
+    cmfbmirror {0.5 0.5}
     cmfbsense  {0.5 0.5}
+    cmfbtriode {0.15 5}
+    cmfbcap    {10 5}
     diode      {1 0.25}
 }
 set degeneration {0.5 17}
@@ -60,12 +64,19 @@ set band_row 1
 set band_base 1.0
 set band_pitch 2.0
 
+# CMFB rows, bottom to top
+# The sense diode sits among the vcm side's fingers and their copies, and the fast mirror's two
+# fingers sit at the centres of the slow mirror's halves.
 set cmfb_rows {
-    {nmos {{cmfbsense {y y vss}} {cmfbmirror {vss x cmc x vss}} {cmfbsense {vss x x}}}}
-    {pmos {{cmfbtail {vdd vbp ta vbp vdd vbp tb vbp vdd}}}}
+    {nmos {{cmfbsense {vss y y y vss y x y vss x x y vss y y y vss}}}}
+    {nmos {{cmfbmirror {vss s cmc s vss s cmc s vss s cmc x vss s cmc s vss}} {cmfbtriode {x vdd s}}
+           {cmfbmirror {vss s cmc s vss x cmc s vss s cmc s vss s cmc s vss}}}}
+    {pmos {{cmfbtail {vdd vbp ta vbp vdd}} {cmfbcap {vdd s vdd s vdd}} {cmfbtail {vdd vbp tb vbp vdd}}}}
     {pmos {{cmfbpair {x outp ta vcm y vcm tb outn x}}}}
 }
-set cmfb_spines {{vss 0.6} {outp 0.2} {ta 0.2} {x 0.2} {cmc 0.2} {vbp 0.2} {y 0.2} {vcm 0.2} {tb 0.2} {outn 0.2} {vdd 0.6}}
+set cmfb_spines {
+    {vss 0.6} {outp 0.2} {ta 0.2} {x 0.2} {s 0.2} {cmc 0.2} {vbp 0.2} {y 0.2} {vcm 0.2} {tb 0.2} {outn 0.2} {vdd 0.6}
+}
 set cmfb_shared {outp outn vcm cmc vbp vdd vss}
 set cmfb_pins {outp senp outn senn}
 
