@@ -5,8 +5,8 @@ file mkdir $outdir
 
 # device sizes, finger width and length in um
 # The generator's w is one finger, so each entry is the schematic's w over ng.
-# Both CMFB mirrors use the sense finger, so their ratios hold. cmfbtriode (about 150 kohm) and cmfbcap
-# (1.2 pF) set the slow mirror's pole near 1 MHz.
+# Both CMFB mirrors use the sense finger, so their ratios hold. cmfbtriode (about 300 kohm) and cmfbcap
+# (1.2 pF) set the slow mirror's pole near 0.5 MHz.
 array set size {
     tail       {4 2}
     load       {4 2}
@@ -23,7 +23,7 @@ array set size {
     cmfbpair   {4 0.5}
     cmfbmirror {0.5 0.5}
     cmfbsense  {0.5 0.5}
-    cmfbtriode {0.15 5}
+    cmfbtriode {0.15 10}
     cmfbcap    {10 5}
     diode      {1 0.25}
 }
