@@ -69,12 +69,18 @@ cl outp outn 0.5p
 .param ncascode={0.682-0.1*(vdd-1.2)} pcascode={0.407+0.45*(vdd-1.2)}
 .param ngate=0.42 pgate={vdd-0.452} controlgm2={0.69+1.42*(vdd-1.2)} controlgm1={0.69+1.42*(vdd-1.2)}
 .param tailgm2={0.985+0.654*(vdd-1.2)} tailgm1={0.89+0.475*(vdd-1.2)}
+* The CMFB's sense nodes sit near 0.36 V at tt and 0.46 V at slow. Without a guess on them the first
+* operating point at slow_bcs failed every stepping and was still in the transient fallback after 8 min.
+.param sense=0.4
 .nodeset v(xbias.ngate)={ngate} v(xbias.pgate)={pgate}
 .nodeset v(ap)={nodea} v(an)={nodea} v(sap)={nodea} v(san)={nodea}
 .nodeset v(bp)={nodeb} v(bn)={nodeb} v(sbp)={nodeb} v(sbn)={nodeb}
 .nodeset v(vcm)={common} v(inp)={common} v(inn)={common}
 .nodeset v(vbp)={pbias} v(vbn)={nbias} v(vbcn)={ncascode} v(vbcp)={pcascode}
 .nodeset v(xin.cmc)={controlgm2} v(xdamp.cmc)={controlgm2} v(xint.cmc)={controlgm1} v(xfb.cmc)={controlgm1}
+.nodeset v(xin.xcm.x)={sense} v(xin.xcm.y)={sense} v(xin.xcm.s)={sense} v(xdamp.xcm.x)={sense} v(xdamp.xcm.y)={sense}
++ v(xdamp.xcm.s)={sense} v(xint.xcm_x)={sense} v(xint.xcm_y)={sense} v(xint.xcm_s)={sense} v(xfb.xcm_x)={sense}
++ v(xfb.xcm_y)={sense} v(xfb.xcm_s)={sense}
 .nodeset v(xin.xunits.xf1.t)={tailgm2} v(xin.xunits.xf2.t)={tailgm2} v(xin.xunits.xf3.t)={tailgm2} v(xin.xunits.xf4.t)={tailgm2} v(xin.xunits.xb0u1.t)={tailgm2} v(xin.xunits.xb1u1.t)={tailgm2}
 + v(xin.xunits.xb1u2.t)={tailgm2} v(xin.xunits.xb2u1.t)={tailgm2} v(xin.xunits.xb2u2.t)={tailgm2} v(xin.xunits.xb2u3.t)={tailgm2} v(xin.xunits.xb2u4.t)={tailgm2} v(xin.xunits.xb3u1.t)={tailgm2}
 + v(xin.xunits.xb3u2.t)={tailgm2} v(xin.xunits.xb3u3.t)={tailgm2} v(xin.xunits.xb3u4.t)={tailgm2} v(xin.xunits.xb3u5.t)={tailgm2} v(xin.xunits.xb3u6.t)={tailgm2} v(xin.xunits.xb3u7.t)={tailgm2}
@@ -88,7 +94,7 @@ cl outp outn 0.5p
 
 
 .save v(ap) v(an) v(sap) v(san) v(bp) v(bn) v(sbp) v(sbn)
-.save v(xin.cmc) v(xint.cmc) v(xin.xunits.xf1.t) v(xint.xunits_xb0u1_t1)
+.save v(xin.cmc) v(xint.cmc) v(xin.xunits.xf1.t) v(xint.xunits_xb0u1_t1) v(xin.xcm.x)
 .save v(vdd) v(vcm) v(vbp) v(vbn) v(vbcn) v(vbcp) v(xbias.ngate) v(xbias.pgate)
 
 .control
@@ -128,6 +134,8 @@ let guess = v(xin.xunits.xf1.t)
 alterparam tailgm2 = $&guess
 let guess = v(xint.xunits_xb0u1_t1)
 alterparam tailgm1 = $&guess
+let guess = v(xin.xcm.x)
+alterparam sense = $&guess
 reset
 
 set least = 1000
