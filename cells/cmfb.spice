@@ -26,7 +26,7 @@ xmm cmc x vss vss sg13_lv_nmos w=1u l=0.5u ng=2         ; 2.75 uA, sets the cros
 
 * slow mirror, 14 times the sense current behind a low-pass near 0.5 MHz
 * It raises the loop gain below the pole only, so the crossover and its margin stay with the fast mirror.
-xmr x vdd s vss sg13_lv_nmos w=0.15u l=10u ng=1         ; triode, 280 to 320 kohm over the corners
+xmr x vdd s vss sg13_lv_nmos w=0.15u l=10u ng=1         ; triode, about 300 kohm
 xmc vdd s vdd vdd sg13_lv_pmos w=20u l=5u ng=2          ; gate capacitor, about 1.2 pF in inversion
 xms cmc s vss vss sg13_lv_nmos w=7u l=0.5u ng=14        ; 19.25 uA
 
