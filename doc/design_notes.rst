@@ -38,6 +38,207 @@ arrays. Boosters copied into the g2 unit cut its array's conductance to 0.8 uS,
 but then the operating points of the cmfb bench fell to gmin stepping, so they
 were not kept.
 
+The CMFB now drives the cmc diode through two mirrors. The fast mirror (xmm,
+two fingers) sets the crossover. The slow mirror (xms, 14 fingers) takes its
+gate from the sense node x through a triode NMOS (xmr, gate on vdd) onto a PMOS
+gate capacitor of about 1.2 pF (xmc), so it adds loop gain only below its pole.
+The cmc current stays at 22 uA because three quarters of the vcm side's current
+is copied out of x (xmy, four fingers, and xmk, three). The sense diode then
+carries a quarter of the x side's current, and it sees 1.75 times the pair's
+signal current because the copy falls when the x side's current rises. Every
+NMOS finger of the sense devices and mirrors is 0.5/0.5 um and runs at the same
+current density, so x and y sit at the same voltage and the mirror ratios hold.
+The cmc current can swing from 0 to 8 times its nominal value.
+
+Three versions were run with the cmfb bench over every code. The table gives
+the least DC loop gain and the least phase margin over both nodes and all 120
+loops, the crossover of the loop with the least margin, and the common mode of
+nodes A and B at both words 0000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Corner
+     - Gain (dB)
+     - Margin (deg)
+     - Crossover (MHz)
+     - Node A, node B (mV)
+     - CPU (s)
+     - Run (UTC)
+   * - 2 fast and 14 slow fingers, 5 um triode, extracted
+     - tt
+     - 38.4
+     - 71.7
+     - 23.0
+     - +2.1, +1.4
+     - 534
+     - 15:08
+   * -
+     - slow
+     - 39.0
+     - 77.5
+     - 18.7
+     - -1.7, -2.7
+     - 496
+     - 15:13
+   * -
+     - fast
+     - 37.0
+     - 75.0
+     - 25.6
+     - +3.4, +2.5
+     - 453
+     - 15:17
+   * - 2 fast and 14 slow fingers, 5 um triode, schematic
+     - tt
+     - 38.4
+     - 81.6
+     - 30.9
+     - +2.1, +1.4
+     - 637
+     - 15:02
+   * -
+     - fast
+     - 37.0
+     - 84.3
+     - 34.2
+     - +3.4, +2.5
+     - 290
+     - 15:02
+   * - 3 fast and 13 slow fingers, 5 um triode, schematic
+     - tt
+     - 38.4
+     - 75.3
+     - 47.4
+     - +2.1, +1.3
+     - 659
+     - 15:44
+   * -
+     - slow
+     - 39.0
+     - 79.5
+     - 38.9
+     - -1.7, -2.7
+     - 406
+     - 15:55
+   * -
+     - fast
+     - 37.0
+     - 77.0
+     - 52.9
+     - +3.4, +2.5
+     - 375
+     - 16:02
+   * - 2 fast and 14 slow fingers, 10 um triode, extracted
+     - tt
+     - 38.4
+     - 75.3
+     - 24.2
+     - +2.2, +1.4
+     - 553
+     - 15:24
+   * -
+     - slow
+     - 39.0
+     - 80.7
+     - 19.2
+     - -1.7, -2.7
+     - 552
+     - 15:33
+   * -
+     - fast
+     - 37.0
+     - 78.0
+     - 26.9
+     - +4.1, +3.2
+     - 441
+     - 15:24
+   * -
+     - slow_bcs
+     - 36.6
+     - 80.9
+     - 22.9
+     - -1.9, -2.7
+     - 527
+     - 15:57
+   * -
+     - fast_wcs
+     - 39.1
+     - 76.7
+     - 23.1
+     - +4.6, +3.6
+     - 495
+     - 15:32
+
+Runs are of 2026-12-24. The extracted runs use ``signoff sim
+signoff/biquad.toml cmfb``, the schematic runs the same bench with the
+schematic gm1.
+
+With the 5 um triode (about 150 kohm, pole near 1 MHz) the DC loop gain rose
+to 37.0 to 39.0 dB, against 21.0 to 24.0 dB before, but the margin fell from
+80.6 to 85.0 degrees to 71.7 to 77.5 degrees. On the schematic the same
+version gave 81.6 degrees at tt (38.4 dB, crossover 31 MHz, run of 15:02
+UTC). The extracted gm1 moves node B's crossover down to 19 to 26 MHz, closer
+to the zero that the slow path forms at about eight times its pole.
+A split of three fast and 13 slow fingers raised node B's crossover on the
+schematic to 39 to 53 MHz and cut the margin to 75.3 to 79.5 degrees with the
+same DC gain, so the two-finger fast mirror was kept.
+The 10 um triode (about 300 kohm) halves the pole and the zero, and returned 3
+to 4 degrees at tt, slow and fast with the same DC gain. This version is drawn
+in gm1 and meets 30 dB and 65 degrees at the five corners. Nodes A and B sit
+within 5 mV of vcm, against up to 12 and 18 mV below vcm at fast before. The
+CMFB takes 1,318.5 um2 and gm1 75,010 um2, against 71,069 um2 before.
+
+The slow node needs a starting guess. Without one, the first operating point of
+the cmfb bench at slow_bcs failed every stepping and was still in the transient
+fallback after 8 min, so the bench now sets the CMFB's sense nodes to 0.4 V
+before the first operating point and to its result afterwards. At slow_bcs it
+then converges in dynamic gmin stepping, and at tt it gave the same figures
+within 0.02 degrees (run of 16:14 UTC, 586 CPU seconds). The five corners took
+441 to 553 CPU seconds each, 2,568 in all, against 2,360 seconds in the
+clean-clone run of 06:51 UTC (see CPU time of the sign-off run), whose seconds
+were counted from file times on a shared machine. The following runs of
+2026-12-24 compare the drawn version with the previous revision on the
+extracted gm1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures, previous
+     - Figures, now
+     - CPU (s), previous
+     - CPU (s), now
+     - Runs (UTC)
+   * - power, slow_bcs
+     - 2.3004 mW
+     - 2.3011 mW
+     - 44
+     - 45
+     - 16:12, 16:05
+   * - startup, tt
+     - 0.634 us
+     - 0.634 us
+     - 1.8
+     - 1.7
+     - 16:12, 16:07
+   * - ringdown, tt and its two crossings
+     - 0.3085, 0.5864, 0.3624
+     - 0.3095, 0.5913, 0.3619
+     - 306
+     - 292
+     - 16:09, 16:07
+
+The filter fixture has no guess on the new nodes, and both power runs reach
+their operating point at slow_bcs in dynamic gmin stepping. The startup bench
+holds the bias generator only, so it does not see the CMFB. The ringdown
+figures and run time stayed as they were.
+
+gm1's own cmfb_gm1 bench gave 86.4 degrees and 41.6 dB at tt (run of 16:14
+UTC, 53 CPU seconds) and 94.1 degrees and 40.9 dB at slow_bcs (run of 16:18
+UTC, 417 CPU seconds, every operating point in gmin stepping as before).
+
 Narrow cmc devices in the g2 unit
 ---------------------------------
 
