@@ -239,6 +239,13 @@ gm1's own cmfb_gm1 bench gave 86.4 degrees and 41.6 dB at tt (run of 16:14
 UTC, 53 CPU seconds) and 94.1 degrees and 40.9 dB at slow_bcs (run of 16:18
 UTC, 417 CPU seconds, every operating point in gmin stepping as before).
 
+The g1 unit's cmc devices were then given four times their area (see Output
+offset), which puts four times the gate area on gm1's cmc line and lowers that
+node's pole. With both changes the cmfb bench gives 37.1 to 39.6 dB of least
+loop gain and 67.0 to 71.5 degrees of least margin over the five corners
+(67.0 degrees at tt), with nodes A and B within 5.1 mV of vcm at both words
+0000 (runs of 16:30 to 16:42 UTC, one corner a run).
+
 Narrow cmc devices in the g2 unit
 ---------------------------------
 
@@ -654,6 +661,13 @@ the NMOS cascodes 38 nA and the loads 21 nA.
    inversion the mismatch current goes with the square root of the current
    over the length and does not fall with the width, so only a longer sink
    helps, and at fast and 1.08 V the sink already sits 10 mV above its Vdsat.
+
+The slow CMFB mirror (see 'Common-mode accuracy against CMFB loop gain')
+changes gm1's device list, so the locked row's 30 samples draw new values.
+With it the offset bench gave 15.42 mV at 3 sigma, one sample beyond 15 mV
+(``signoff sim ... offset``, 16:47 UTC, 1,289 CPU seconds). A 3 sigma taken
+from 30 samples has a standard error of about 13 %, so a design whose 3 sigma
+over 200 samples is 13.5 mV still misses the row on some draws.
 
 The 10 mV design target needs the sinks at about twice their length, which
 the NMOS stack under vcm cannot hold at 1.08 V, or less capacitance on the
