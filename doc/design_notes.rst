@@ -384,6 +384,146 @@ earlier run, and the dips came out a little smaller: 104.2 mV at node A and
 and 113.1 mV at slow, in 26.0 and 30.3 ns (runs/retune_tt.txt of 07:30 UTC
 and runs/retune_slow.txt of 07:37 UTC, 553 s of transient each).
 
+Several parking schemes were tried in the retune run at tt on the schematic of
+both unit types, with gm1 also taken from its schematic (development runs of
+2026-12-24, one ngspice thread each, on a machine shared with other runs). On
+the schematic the grounded switches give dips of 86.1 and 95.2 mV. The
+settling time is that of the common mode's mean over a tone period, within 5
+mV of its final value.
+
+.. list-table:: Retune run at tt on the schematic, words 0111 to 1000
+   :header-rows: 1
+
+   * - Idle pair sources
+     - Dip at A (mV)
+     - Dip at B (mV)
+     - Settled (ns)
+     - CPU (s)
+     - Start (UTC)
+   * - on ground (before)
+     - 86.1
+     - 95.2
+     - 23.8 and 24.0
+     - 550
+     - 14:56
+   * - on vbp through PMOS switches
+     - 37.1
+     - 31.4
+     - 81.1 and 82.9
+     - 607
+     - 14:59
+   * - on vbcp
+     - 67.5
+     - 63.7
+     - 123 and 130
+     - 596
+     - 15:06
+   * - on an ideal copy of vbcp
+     - 55.2
+     - 55.8
+     - 22.7 and 22.6
+     - 701
+     - 15:18
+   * - on ground through 0.3/2 um switches
+     - 101.8
+     - 110.0
+     - 24.8 and 25.1
+     - 628
+     - 15:18
+   * - on the folding nodes
+     - 11.1
+     - 17.2
+     - 0
+     - 642
+     - 15:30
+   * - input pair on fn, dummy pair on keepers
+     - 12.7
+     - 14.2
+     - 0
+     - 631
+     - 16:05
+   * - input pair on ground, dummy pair on keepers
+     - 43.4
+     - 49.5
+     - 21.7 and 21.8
+     - 681
+     - 16:16
+
+PMOS switches of 0.5/0.13 um, gated so that they conduct only while their pair
+is idle, parked the idle sources on vbp. The dip fell to about a third, but
+the charge of the sources that park lands on vbp, and the common mode took 80
+ns to settle. The idle pair then sees a source-gate voltage of vbp minus vcm,
+0.29 V at tt and 0.35 V at fast. In the unit characterisation deck
+(tools/unit/unit.py) an idle input device of the g1 unit carries 16 nA at tt
+and 1.13 uA at fast, and an idle unit adds 0.25 uS and 11.5 uS of G, which is
+2.2 % and 91 % of G at word 0000. At fast and word 0000 the operating point of
+the filter fell to gmin stepping, vbp dropped from 0.829 to 0.643 V, the
+supply current rose from 3.7 to 9.9 mA and node A sat 0.2 V below vcm
+(operating points of 14:58 UTC, 20.5 s against 10.7 s). This scheme was
+dropped.
+
+The NMOS parking switches were then tied to vbcp instead of ground. That line
+lies 18 to 126 mV above vcm over the five corners, so the idle pair stays off.
+An idle unit adds at most 0.03 uS at fast_wcs (0.3 % of G at word 0000), vbp
+moves by 0.1 mV at fast, and the operating points take no longer (8.0 s
+against 10.7 s at fast and 7.4 s against 8.3 s at tt, 15:12 UTC). The dip only
+fell to 67.5 and 63.7 mV, and the common mode stayed 30 to 44 mV low for 40
+ns, because the parked charge lands on vbcp. That line is held by a
+diode-connected device (xm15 of the bias generator) and sets vbp and vbcn as
+well. The retune record stopped on its own check in this run, since the common
+mode still moved in its final window. With an ideal copy of vbcp as the
+parking line the dip was 55.2 and 55.8 mV, so a parking level near vcm cuts
+the dip by about 40 % at best. Long grounded switches, which leave the pair
+that turns off more time to discharge through itself, made the dip larger.
+
+Parking every idle source on a folding node (the input pair on fn, the dummy
+pair on fp) returns the charge of the pair that turns off to the folding
+nodes, and the dip fell to 11.1 and 17.2 mV with no G from idle units. The
+idle dummy sources then load fp of every active unit, which lowers the
+folding-node pole from 1.10 to 0.83 GHz and adds 14 mrad of lag at 50 MHz, and
+a change from 0000 to 1111 without a tone left a differential step of 119 mV
+at the output (15:40 UTC). The grounded switches leave none. With the input
+pair alone on fn and the dummy pair on keepers (below), the added lag falls to
+1 mrad and the dip is 12.7 and 14.2 mV, but all the charge of a unit that
+turns off still goes into fn. A change from 1111 to 0000 without a tone left a
+differential step of 109 mV at the output (16:05 UTC). Neither was kept,
+because the step lands on the filter's output.
+
+The last scheme keeps the grounded switches on the input pair and holds each
+dummy source with a keeper, a 0.3/2 um PMOS on vbp (0.15/2 um in the g2 unit)
+that supplies 0.16 uA at slow, 0.27 uA at tt and 0.42 uA at fast. An idle
+dummy pair sits just at conduction, so its sources need little charge when the
+unit turns off, and both pairs draw from the two folding nodes alike. The
+keeper current reaches the folding nodes whether the unit is on or off, and
+the sinks must carry it. Without a match nodes A and B rose by 11 mV (15:52
+UTC), so the vbn replica in the bias generator took one keeper of its own, the
+share of each folding node, which brought nodes A and B back to within 0.2 mV.
+G of an active g1 unit falls by less than 0.1 % at tt, fast and fast_wcs, and
+an idle unit adds none. At tt the phase of G at 50 MHz and the folding-node
+pole (1.10 GHz) do not move, the unit's output conductance rises by 1 % and
+its differential input capacitance falls from 29.0 to 27.0 fF. The filter
+draws 26 uA more at tt, and its operating points take as long as before (7.7 s
+against 7.2 s at tt and 8.3 s against 8.5 s at fast, 16:40 UTC).
+
+This scheme was drawn in gm1 (keepers in the switch row, one park segment
+instead of two), where DRC and LVS pass. On the extracted gm1 the dips were
+60.4 mV at node A and 79.5 mV at node B at tt, settled within 5 mV in 22.5 and
+24.4 ns (record of 16:28 UTC), and 54.9 and 77.7 mV at slow, in 24.3 and 27.6
+ns (record of 16:39 UTC), against 104.2 and 129.6 mV and 80.3 and 113.1 mV
+with grounded switches. It is not in the circuit, for two reasons. The retune
+transient takes longer, 637 s against 552 s on the schematic in two runs
+started together at 16:41 UTC, and 729 s against 613 s on the extracted gm1
+(runs started at 16:16 and 16:28 UTC). The response moves too. On the
+schematic at tt (AC runs of 16:52 UTC, both words alike) f0 rises by 0.6 % at
+0000 and by 1.7 % at 1111, and the peak at 1111 rises by 6 % (0.824 against
+0.780) as its bandwidth narrows from 26.1 to 24.5 MHz. The ringdown row at g1
+1111 has the least margin, so the ringdown and bandwidth benches must judge
+the keepers before they go in.
+
+The dip that remains with dummy keepers is the charge of the input pair that
+turns on. A parking line that would remove it must sit near vcm, must not be a
+bias line and must not take its charge into one folding node only.
+
 Integrator at the crossed passive corners
 -----------------------------------------
 
