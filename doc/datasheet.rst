@@ -112,10 +112,10 @@ release of reset copies nothing until it has been seen low.
      - two clock periods
      - four clock periods
 
-After a code change, nodes A and B dip by about 0.1 V in common mode for about
-30 ns while the newly enabled pair sources charge, so allow about 50 ns before
-you rely on the output (retune runs in runs/retune_tt.txt and
-runs/retune_slow.txt).
+After a code change, nodes A and B dip by 0.08 to 0.13 V in common mode while
+the newly enabled pair sources charge, and come back within 5 mV in 25 to 76
+ns, so allow about 100 ns before you rely on the output (retune runs in
+runs/retune_tt.txt and runs/retune_slow.txt).
 
 Operating conditions
 --------------------
@@ -290,51 +290,51 @@ and is drawn by the script named from the record of the same name in runs/,
 whose header gives the command and the time of the run.
 
 The response over the g1 words at g2 1000 and typical (tools/response.py, run
-of 2026-12-24 03:39 UTC). The peak moves from 16.97 to 74.82 MHz with a gain of
--1.99 to -0.74 dB.
+of 2026-12-24 17:21 UTC). The peak moves from 16.96 to 74.86 MHz with a gain of
+-1.97 to -0.70 dB.
 
 .. image:: response_g1_tt.png
    :width: 480
 
 The response over the g2 words at g1 1001, the word nearest 50 MHz at typical
-(tools/response_g2.py, run of 03:02 UTC). The -3 dB bandwidth runs from 5.68
-to 20.88 MHz while the peak stays put.
+(tools/response_g2.py, run of 17:23 UTC). The -3 dB bandwidth runs from 5.71
+to 20.94 MHz while the peak stays put.
 
 .. image:: response_g2_tt.png
    :width: 480
 
 f0 against the g1 word at the five corners, solid from the transistors
-(tools/f0_curve.py, run of 03:05 UTC) and dashed from the model
+(tools/f0_curve.py, run of 16:59 UTC) and dashed from the model
 (runs/model_f0.csv, ``make model-codes``). Here f0 is the falling phase zero
 of the output, which lies below the response peak at the lowest g1 words,
-where Q is low, by up to 7 % at typical. The model is within 0.81 % of the
+where Q is low, by up to 7 % at typical. The model is within 0.66 % of the
 transistors at every word and corner.
 
 .. image:: f0_g1.png
    :width: 480
 
 The -3 dB bandwidth against the g2 word at the g1 word nearest 50 MHz, at
-typical, slow and fast (tools/bandwidth_curve.py, run of 03:20 UTC).
+typical, slow and fast (tools/bandwidth_curve.py, run of 17:11 UTC).
 
 .. image:: bandwidth_g2.png
    :width: 480
 
 THD against the differential output swing at f0 and g2 1000, at typical and
-slow (tools/thd_curve.py, run of 03:01 UTC). At about 200 mVpp it is -54.9 dBc
-at typical and -51.1 dBc at slow.
+slow (tools/thd_curve.py, run of 16:59 UTC). At about 200 mVpp it is -55.2 dBc
+at typical and -51.5 dBc at slow.
 
 .. image:: thd_swing.png
    :width: 480
 
 The output noise density at the 50 MHz word, g2 1000 and typical
-(tools/noise_curve.py, run of 03:37 UTC): 89.1 nV per root hertz at f0 and
-294.0 uVrms over the -3 dB passband.
+(tools/noise_curve.py, run of 17:26 UTC): 89.0 nV per root hertz at f0 and
+294.2 uVrms over the -3 dB passband.
 
 .. image:: noise_tt.png
    :width: 480
 
 The tuning steps from the model over 10,000 mismatch draws of the 38 g1 units
-at typical (``make model-steps``, runs/model_steps.txt). Every step stays
+at typical (``make model-steps``, runs/model_steps.txt of 17:19 UTC). Every step stays
 within 0.91 to 1.08 times its ideal step, against the 0.5 to 1.5 allowed.
 
 .. image:: model_steps.png
@@ -372,7 +372,7 @@ use the filter at its extremes.
      - What it means for you
    * - loop decay ratio at g1 1111, g2 0000
      - fast and slow_bcs corners, fast at -40 C
-     - the top g1 words ring at the narrowest bandwidths. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 or 0001, and a peak gain of 1.8 to 5.6 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there
+     - the top g1 words ring at the narrowest bandwidths. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain of 1.8 to 5.8 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there
    * - output offset at 3 sigma
      - tt, 30 mismatch samples
      - allow about 17 mV of differential offset at the output

@@ -524,6 +524,14 @@ The dip that remains with dummy keepers is the charge of the input pair that
 turns on. A parking line that would remove it must sit near vcm, must not be a
 bias line and must not take its charge into one folding node only.
 
+With the larger cmc devices and the slow CMFB mirror, and the grounded parking
+switches kept, the retune run gives dips of 108.6 mV at node A and 132.4 mV at
+node B at tt and 84.4 and 119.5 mV at slow (runs/retune_tt.txt and
+runs/retune_slow.txt of 17:10 UTC, 668 and 699 CPU seconds while other runs
+shared the machine). Node B at tt now takes 75.8 ns to come within 5 mV, against
+26.7 ns before, because the last millivolts are restored by the slow mirror,
+whose pole lies near 0.5 MHz.
+
 Integrator at the crossed passive corners
 -----------------------------------------
 
@@ -867,15 +875,16 @@ f0 unchanged to a part in a million and the largest error 0.49 % at fast and
 The model records (``make model-codes``, ``make model-steps``,
 ``make model-noise``) show what the locked rows sample only at a few words.
 At slow_bcs the model puts a pole pair in the right half-plane at g1 1101 to
-1111 with g2 0000 or 0001 and a peak gain above 2 at g1 1011 and above with the
-lowest g2 words, the same lag that fails the ringdown row there
-(runs/model_codes.csv). Over 10,000 draws of the 38 g1 units, with the unit
-transconductance sigma of 0.81 % from 120 units at tt, the smallest step ratio
-has a median of 0.971 and a least of 0.911, the largest a median of 1.038 and
-a greatest of 1.079 (runs/model_steps.txt); the steps bench gave 0.9725 to
-1.0426 over its 10 samples. The model's output noise at the word nearest
-50 MHz is 294.9 uVrms against the noise bench's 289.7 uVrms, and varies from
-294.7 to 303.0 uVrms over the g1 words (runs/model_noise_tt.csv).
+1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain above 2 at
+g1 1011 and above with the lowest g2 words, the same lag that fails the
+ringdown row there (runs/model_codes.csv of 17:14 UTC). Over 10,000 draws of
+the 38 g1 units, with the unit transconductance sigma of 0.81 % from 120 units
+at tt, the smallest step ratio has a median of 0.971 and a least of 0.911, the
+largest a median of 1.038 and a greatest of 1.079 (runs/model_steps.txt of
+17:19 UTC); the steps bench gave 0.9725 to 1.0426 over its 10 samples. The
+model's output noise at the word nearest 50 MHz is 295.1 uVrms against the
+noise bench's 289.7 uVrms, and varies from 294.8 to 303.6 uVrms over the g1
+words (runs/model_noise_tt.csv of 17:21 UTC).
 
 Noise bench sweep
 -----------------
