@@ -152,7 +152,7 @@ Electrical characteristics
 
 .. datasheet table begin
 
-From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 08:51 UTC. Typical is the
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 17:58 UTC. Typical is the
 tt corner. The least and greatest are taken over the five corners, or over the
 mismatch samples where the condition names them. tools/datasheet.py writes this
 table from the run's values.
@@ -169,58 +169,58 @@ table from the run's values.
      - From
    * - centre frequency, lowest
      - g1 0000, g2 1000
-     - 14.69
-     - 16.97
-     - 19.68
+     - 14.68
+     - 16.96
+     - 19.67
      - MHz
      - transistors, gm1 extracted
    * - centre frequency, highest
      - g1 1111, g2 1000
-     - 65.65
-     - 74.85
-     - 85.45
+     - 65.69
+     - 74.89
+     - 85.58
      - MHz
      - transistors, gm1 extracted
    * - -3 dB bandwidth, narrowest
      - g1 word nearest 50 MHz, g2 0000
-     - 3.553
-     - 5.697
-     - 7.613
+     - 3.52
+     - 5.724
+     - 7.612
      - MHz
      - transistors, gm1 extracted
    * - -3 dB bandwidth, widest
      - g1 word nearest 50 MHz, g2 1111
-     - 18.14
-     - 20.88
+     - 18.16
+     - 20.95
      - 23.67
      - MHz
      - transistors, gm1 extracted
    * - selectivity, f0 over f0/3 and 3 f0
      - equal tones, g2 1000, transient
-     - 18.45
-     - 19.56
-     - 20.5
+     - 18.48
+     - 19.55
+     - 20.54
      - dB
      - transistors, gm1 extracted
    * - total harmonic distortion
      - 200 mVpp at f0, g2 1000
-     - -57.93
-     - -54.99
-     - -51.02
+     - -58.11
+     - -55.26
+     - -51.6
      - dBc
      - transistors, gm1 extracted
    * - loop decay ratio after a pulse
      - g1 1111, g2 0000
-     - 0.08
-     - 0.3085
-     - 1.566
+     - 0.0809
+     - 0.3138
+     - 1.617
      -
      - transistors, gm1 extracted
    * - CMFB phase margin, least
      - every code and transconductor
-     - 80.65
-     - 80.65
-     - 84.96
+     - 67.02
+     - 67.02
+     - 71.55
      - deg
      - transistors, gm1 extracted
    * - bias start-up time
@@ -232,50 +232,50 @@ table from the run's values.
      - transistors, gm1 extracted
    * - supply power
      - both words 1111, tt only
-     - 3.094
-     - 3.094
-     - 3.094
+     - 3.091
+     - 3.091
+     - 3.091
      - mW
      - transistors, gm1 extracted
    * - output noise over the passband
      - g2 1000, tt only
-     - 294.3
-     - 294.3
-     - 294.3
+     - 294.5
+     - 294.5
+     - 294.5
      - uVrms
      - transistors, gm1 extracted
    * - model f0 error, largest
      - all g1 words, g2 1000
-     - 0.3384
-     - 0.3384
-     - 0.6899
+     - 0.217
+     - 0.2712
+     - 0.5595
      - %
      - model against transistors
    * - f0 step over its ideal step, smallest
-     - 10 mismatch samples at tt, least 0.9725
-     - 0.9725
+     - 10 mismatch samples at tt, least 0.9713
+     - 0.9713
      -
-     - 0.977
+     - 0.9768
      -
      - transistors, gm1 extracted
    * - f0 step over its ideal step, largest
-     - 10 mismatch samples at tt, greatest 1.043
-     - 1.033
+     - 10 mismatch samples at tt, greatest 1.04
+     - 1.034
      -
-     - 1.043
+     - 1.04
      -
      - transistors, gm1 extracted
    * - differential output offset
-     - both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma, 3 sigma 17.38
-     - -16.75
+     - both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma, 3 sigma 15.42
+     - -14.72
      -
-     - 17.38
+     - 15.42
      - mV
      - transistors, gm1 extracted
    * - gm1 area
      - from its LVS
      -
-     - 71,069
+     - 75,727
      -
      - um2
      - gm1 layout

@@ -1149,3 +1149,10 @@ measured again, as in the run of 00:28 UTC, which took 26 min 35 s in all).
 cmfb_gm1 goes through gmin
 stepping at every operating point at the slow corners (about 30 s each), the
 cause of which is not yet found. The next runs to shorten are these two.
+
+The clean-clone run of ``.ci/run`` of 2026-12-24 17:29 UTC, with the larger
+cmc devices and the slow CMFB mirror, took 29 min 9 s and 11,066 CPU seconds
+(``time``), within 51 s of the 30 minutes. The slow mirror's node adds a
+little to every operating point of the cmfb bench (441 to 553 CPU seconds a
+corner in the development runs of 15:24 to 15:57 UTC, 2,568 in all against
+2,360), so the cmfb and cmfb_gm1 benches remain the first to shorten.
