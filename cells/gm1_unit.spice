@@ -53,7 +53,7 @@ xmp2 outp vbcp l2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * loads, three quarters on vbp, one quarter on the CMFB line
 xml1 l1 vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=3       ; 24 um2 for offset
 xml2 l2 vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=3            ; as xml1
-xmk1 l1 cmc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1      ; four times the area of 1/0.25 at the same W/L, for offset
+xmk1 l1 cmc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1      ; 1 um2 for offset, W/L 4 holds the cmc line's voltage
 xmk2 l2 cmc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1          ; as xmk1
 
 .ends gm1_unit
