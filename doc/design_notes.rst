@@ -789,9 +789,8 @@ the NMOS cascodes 38 nA and the loads 21 nA.
    and the 30 locked samples gave 12.95 mV (``signoff sim ... offset``,
    14:52 UTC, 1,316 CPU seconds). Over 200 samples the offset is 13.46 mV at
    3 sigma about a mean of 0.32 mV, with 4 samples beyond 10 mV and none
-   beyond 15 mV (``make offset``, runs/offset_tt.txt of 15:38 UTC, 9,086 CPU
-   seconds). The cmc line now carries four times the gate area, so the CMFB
-   margin at tt fell from 80.6 to 70.7 degrees at 22.8 dB of loop gain
+   beyond 15 mV (``make offset`` of 15:38 UTC, 9,086 CPU seconds). The cmc
+   line now carries four times the gate area, so the CMFB margin at tt fell from 80.6 to 70.7 degrees at 22.8 dB of loop gain
    (cmfb bench, 14:57 UTC, 506 CPU seconds), and 70.7 to 75.2 degrees over
    the five corners. The wider drains load the PMOS cascode sources, so the
    decay ratio at g1 1111, g2 0000 rose from 1.566 to 1.611 at slow_bcs,
@@ -815,7 +814,10 @@ changes gm1's device list, so the locked row's 30 samples draw new values.
 With it the offset bench gave 15.42 mV at 3 sigma, one sample beyond 15 mV
 (``signoff sim ... offset``, 16:47 UTC, 1,289 CPU seconds). A 3 sigma taken
 from 30 samples has a standard error of about 13 %, so a design whose 3 sigma
-over 200 samples is 13.5 mV still misses the row on some draws.
+over 200 samples is 13.5 mV still misses the row on some draws. The same
+200 samples on the gm1 with the slow mirror give 13.06 mV at 3 sigma about a
+mean of -0.11 mV, with 5 samples beyond 10 mV and none beyond 15 mV
+(``make offset``, runs/offset_tt.txt of 19:07 UTC, 8,775 CPU seconds).
 
 The 10 mV design target needs the sinks at about twice their length, which
 the NMOS stack under vcm cannot hold at 1.08 V, or less capacitance on the
