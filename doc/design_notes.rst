@@ -790,14 +790,15 @@ the NMOS cascodes 38 nA and the loads 21 nA.
    14:52 UTC, 1,316 CPU seconds). Over 200 samples the offset is 13.46 mV at
    3 sigma about a mean of 0.32 mV, with 4 samples beyond 10 mV and none
    beyond 15 mV (``make offset`` of 15:38 UTC, 9,086 CPU seconds). The cmc
-   line now carries four times the gate area, so the CMFB margin at tt fell from 80.6 to 70.7 degrees at 22.8 dB of loop gain
-   (cmfb bench, 14:57 UTC, 506 CPU seconds), and 70.7 to 75.2 degrees over
+   line now carries four times the gate area, so the CMFB margin at tt fell
+   from 80.6 to 70.7 degrees at 22.8 dB of loop gain (cmfb bench, 14:57 UTC, 506 CPU seconds), and 70.7 to 75.2 degrees over
    the five corners. The wider drains load the PMOS cascode sources, so the
    decay ratio at g1 1111, g2 0000 rose from 1.566 to 1.611 at slow_bcs,
    from 0.554 to 0.559 at fast and from 1.324 to 1.344 at fast, -40 C and
    1.08 V (``signoff run signoff/biquad.toml`` of 15:41 UTC, which met every
-   other row it met before). This change is kept, because it brings the
-   locked offset row in while the ringdown rows were already missed.
+   other row it met before). This change is kept, because it lowers the
+   offset over 200 samples by a tenth while the ringdown rows were already
+   missed.
 2. A sink of 24/2.5 um, the same Vdsat with a longer channel, cut the sink
    group from 135 to 116 nA (the bias replica's sink left at 20/2 um in this
    mismatch run). It also lowered the folding-node pole from 1.10
