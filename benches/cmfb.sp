@@ -11,7 +11,7 @@ CMFB loop phase margin over all codes
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 
 * code drivers, each inverter input at vdd for a 0 bit and at 0 for a 1 bit
 vc10 c10 0 {vdd}
@@ -57,7 +57,7 @@ xfb bn bp ap an sap san g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd 0 gm1
 xnodes ap an bp bn 0 biquad_nodes
 
 * buffer and ADC load on node A
-xbuf ap an outp outn vbp vdd 0 buffer
+xbuf ap an outp outn vbp vbuf vdd 0 buffer
 cl outp outn 0.5p
 
 * operating point guesses, scaled with the supply until the first operating point replaces them

@@ -9,7 +9,7 @@ CMFB loop phase margin of gm1 alone over every g1 word
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 
 * code bits through CMOS inverters, each inverter input 0 or vdd
 .include benches/codedrv.spice

@@ -6,7 +6,7 @@ bias generator start-up
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 vsense supply vdd 0
 
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 
 * gate load of the whole filter
 * Values from an AC probe of each bias net in the biquad at typical (vbp 61 pF, vbn 27 pF, vbcp 1.1 pF,

@@ -1,6 +1,6 @@
 * bias generator
 
-.subckt bias vbp vbn vbcn vbcp vcm vdd vss
+.subckt bias vbp vbn vbcn vbcp vcm vbuf vdd vss
 
 * beta multiplier
 xm1 pgate pgate vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2      ; gm1 input device at its 11 uA, so the pairs' gm follows 1/R
@@ -56,9 +56,10 @@ xm30 rise pgate vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
 xm31 rise vbn vss vss sg13_lv_nmos w=5u l=2u ng=1           ; 3.5 times the xm30 current at the final vbn
 xm32 vdd rise vbn vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* vcm, mid-window below one pair |Vgs|
+* vcm, mid-window below one pair |Vgs|, and vbuf from the same string
 xm33 pdiode pdiode vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1    ; pair device density at 6 uA
 xr4 pdiode vcm vss rppd w=0.5u l=117u b=0
-xr5 vcm vss vss rppd w=0.5u l=128u b=0                      ; vcm at 0.52 of the diode voltage
+xr5 vcm vbuf vss rppd w=0.5u l=20u b=0                      ; vcm at 0.52 of the diode voltage
+xr6 vbuf vss vss rppd w=0.5u l=108u b=0                     ; vbuf at 0.85 of vcm, 0.25 V at slow
 
 .ends bias

@@ -27,7 +27,7 @@ xwb2 bn vss cparasitic c=20f
 .subckt biquad inp inn outp outn g1b0 g1b1 g1b2 g1b3 g2b0 g2b1 g2b2 g2b3 vcm vdd vss
 
 * bias
-xbias vbp vbn vbcn vbcp vcm vdd vss bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd vss bias
 
 * input and damping, g2 word
 xgin inp inn ap an ap an g2b0 g2b1 g2b2 g2b3 vcm vbp vbn vbcn vbcp vdd vss gm2
@@ -41,6 +41,6 @@ xgfb bn bp ap an ap an g1b0 g1b1 g1b2 g1b3 vcm vbp vbn vbcn vbcp vdd vss gm1
 xnodes ap an bp bn vss biquad_nodes
 
 * output buffer on node A
-xbuf ap an outp outn vbp vdd vss buffer
+xbuf ap an outp outn vbp vbuf vdd vss buffer
 
 .ends biquad

@@ -25,7 +25,7 @@ def transconductor(name, cell, word):
     level = ["{vdd}" if (word >> bit) & 1 else "0" for bit in range(4)]
     return f"""
 * {cell} at word {word:04b}
-x{name}b {name}vbp {name}vbn {name}vbcn {name}vbcp {name}vcm vdd 0 bias
+x{name}b {name}vbp {name}vbn {name}vbcn {name}vbcp {name}vcm {name}vbuf vdd 0 bias
 v{name}c0 {name}c0 0 {level[0]}
 v{name}c1 {name}c1 0 {level[1]}
 v{name}c2 {name}c2 0 {level[2]}
@@ -66,16 +66,16 @@ def deck(header, netlist, root):
 vdd vdd 0 {{vdd}}
 {blocks}
 * buffer into the benches' load
-xbufb bufvbp bufvbn bufvbcn bufvbcp bufvcm vdd 0 bias
+xbufb bufvbp bufvbn bufvbcn bufvbcp bufvcm bufvbuf vdd 0 bias
 ebufp bufpdc 0 bufvcm 0 1
 ebufn bufndc 0 bufvcm 0 1
 vbufp bufinp bufpdc dc 0 ac {{aci}}
 vbufn bufinn bufndc dc 0 ac {{-aci}}
-xbuf bufinp bufinn bufoutp bufoutn bufvbp vdd 0 buffer
+xbuf bufinp bufinn bufoutp bufoutn bufvbp bufvbuf vdd 0 buffer
 cbuf bufoutp bufoutn {LOAD}
 
 * C1 and C2 networks at vcm
-xnodeb nodevbp nodevbn nodevbcn nodevbcp nodevcm vdd 0 bias
+xnodeb nodevbp nodevbn nodevbcn nodevbcp nodevcm nodevbuf vdd 0 bias
 enap napdc 0 nodevcm 0 1
 enan nandc 0 nodevcm 0 1
 enbp nbpdc 0 nodevcm 0 1
@@ -212,16 +212,16 @@ vdd vdd 0 {{vdd}}
 {arrays}
 {senses}
 * buffer into the benches' load, input held
-xbufb bufvbp bufvbn bufvbcn bufvbcp bufvcm vdd 0 bias
+xbufb bufvbp bufvbn bufvbcn bufvbcp bufvcm bufvbuf vdd 0 bias
 ebufp bufpdc 0 bufvcm 0 1
 ebufn bufndc 0 bufvcm 0 1
 vbufp bufinp bufpdc dc 0 ac 1
 vbufn bufinn bufndc dc 0 ac 0
-xbuf bufinp bufinn bufoutp bufoutn bufvbp vdd 0 buffer
+xbuf bufinp bufinn bufoutp bufoutn bufvbp bufvbuf vdd 0 buffer
 cbuf bufoutp bufoutn {LOAD}
 
 * C1 and C2 networks, held
-xnodeb nodevbp nodevbn nodevbcn nodevbcp nodevcm vdd 0 bias
+xnodeb nodevbp nodevbn nodevbcn nodevbcp nodevcm nodevbuf vdd 0 bias
 enap napdc 0 nodevcm 0 1
 enbp nbpdc 0 nodevcm 0 1
 vnap nap napdc dc 0 ac 1

@@ -133,7 +133,7 @@ x{name} inp inn {name}outp {name}outn vdd {name}cmc vbp vbn vbcn vbcp vdd 0 gm1_
 .include {ROOT}/cells/gm1_unit.spice
 .options method=gear reltol=1e-4
 vdd vdd 0 {{vdd}}
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 eip ipdc 0 vcm 0 1
 vip inp ipdc dc 0 ac 0.5
 vin inn ipdc dc 0 ac -0.5

@@ -65,7 +65,7 @@ BODY = """
 .include {bias}
 .include {unit}
 vdd vdd 0 {{vdd}}
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 ven en 0 {enable}
 eip inp 0 vcm 0 1
 ein inn 0 vcm 0 1

@@ -72,7 +72,7 @@ def body(unit, bias, subckt, enable, extra, listed=True, more=(), nodes=(), para
 {extra}
 
 vdd vdd 0 {{vdd}}
-xbias vbp vbn vbcn vbcp vcm vdd 0 bias
+xbias vbp vbn vbcn vbcp vcm vbuf vdd 0 bias
 ven en 0 {enable}
 
 * inputs about vcm
