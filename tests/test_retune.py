@@ -83,6 +83,25 @@ def register(g1, g2, supply=1.2, count=200):
     return time, np.full(count, supply), np.tile(bits, (count, 1))
 
 
+class DifferentialStep(unittest.TestCase):
+    def test_value_before_the_switch(self):
+        time, value = step(-0.004, 0.006, 400e-9)
+        self.assertAlmostEqual(retune.before_value(time, value, 300e-9), -0.004, delta=1e-9)
+
+    def test_step_of_either_sign_settles_alike(self):
+        # a 10 mV step with 50 ns reaches 1 mV after 50 ns ln 10, whichever way it goes
+        time, rising = step(-0.004, 0.006, 50e-9)
+        _, falling = step(0.006, -0.004, 50e-9)
+        for value in (rising, falling):
+            settle = retune.settling(time, value, 300e-9, 900e-9, 1e-3)
+            self.assertAlmostEqual(settle, 50e-9 * np.log(10), delta=0.2e-9)
+
+    def test_no_record_before_the_switch_fails(self):
+        time, value = step(0.0, 0.01, 100e-9)
+        with self.assertRaises(retune.RecordError):
+            retune.before_value(time[time > 300e-9], value[time > 300e-9], 300e-9)
+
+
 class Register(unittest.TestCase):
     def test_copy_on_the_third_edge_after_load(self):
         # the function bench's load rises at 6 ns and the register copies at 64 ns

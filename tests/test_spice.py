@@ -69,6 +69,26 @@ class LockedCorners(unittest.TestCase):
         with self.assertRaises(spice.CornerError):
             spice.corner_lines("nokit_ss_hot")
 
+    def test_seed_draws_mismatch_in_every_library(self):
+        lines = spice.corner_lines("slow", seed=7)
+        self.assertEqual(lines[0], ".option seed=7")
+        self.assertEqual(lines[1:5], [
+            ".lib models/cornerMOSlv.lib mos_ss_mismatch",
+            ".lib models/cornerRES.lib res_wcs_mismatch",
+            ".lib models/cornerCAP.lib cap_wcs_mismatch",
+            ".lib models/cornerHBT.lib hbt_wcs_mismatch",
+        ])
+
+    def test_no_seed_draws_no_mismatch(self):
+        text = "\n".join(spice.corner_lines("tt"))
+        self.assertNotIn("mismatch", text)
+        self.assertNotIn("seed", text)
+
+    def test_bad_seed_fails(self):
+        for seed in (0, -3, "1", 1.5):
+            with self.assertRaises(spice.CornerError):
+                spice.corner_lines("tt", seed=seed)
+
 
 class LimitsFile(unittest.TestCase):
     def test_each_field_goes_to_its_own_library(self):

@@ -36,6 +36,37 @@ wrdata bits.txt v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xto
 .endc
 """
 
+# The same register sequence on one mismatch draw with no tone, from the reset words to both words at
+# step_after, so the output's differential step through the coupling corner shows. The reset words are
+# loaded first, so the operating point is already the state before the change.
+STEP_BODY = """
+.include {root}/build/top/tune_reg.spice
+.include {root}/cells/top.spice
+.include {root}/benches/top.spice
+.param g1w=7 g2w=8 g1next={after} g2next={after}
+.param tword={tword} tload2={tload2} tdrop2={tdrop2} nclock={nclock}
+.options method=gear reltol=1e-4 klu
+vsp sp vcm dc 0
+vsn sn vcm dc 0
+.save v(xtop.xfilter.ap) v(xtop.xfilter.an) v(outp) v(outn)
+.include {root}/benches/guesses_top.spice
+.control
+alterparam reset_first = 1
+alterparam hold_words = 0
+reset
+tran 1n {stop} 0 1n
+linearize v(xtop.xfilter.ap) v(xtop.xfilter.an) v(outp) v(outn) v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xtop.g2b0) v(xtop.g2b1) v(xtop.g2b2) v(xtop.g2b3)
+let nodea = v(xtop.xfilter.ap) - v(xtop.xfilter.an)
+let out = v(outp) - v(outn)
+let outcm = (v(outp) + v(outn))/2
+wrdata step.txt nodea out outcm
+wrdata bits.txt v(vdd) v(xtop.g1b0) v(xtop.g1b1) v(xtop.g1b2) v(xtop.g1b3) v(xtop.g2b0) v(xtop.g2b1) v(xtop.g2b2) v(xtop.g2b3)
+.endc
+"""
+
+# reset words of the register
+RESET_G1, RESET_G2 = 7, 8
+
 # the clock of the top cell's fixture: first rising edge and period
 FIRST_EDGE, PERIOD = 4e-9, 20e-9
 
@@ -110,6 +141,14 @@ def period_mean(time, value, period):
     return mean
 
 
+def before_value(time, value, switch, span=50e-9):
+    """Mean over the span that ends 5 ns before the switch."""
+    window = (time >= switch - span - 5e-9) & (time <= switch - 5e-9)
+    if not window.any():
+        raise RecordError("no record before the switch")
+    return value[window].mean()
+
+
 def settling(time, value, switch, final_from, band):
     """Time from the switch until the value stays within band of its final value."""
     window = value[time >= final_from]
@@ -132,6 +171,9 @@ def main():
     parser.add_argument("--before", type=int, default=7, help="both words before the change")
     parser.add_argument("--after", type=int, default=8, help="both words after the change")
     parser.add_argument("--tone", type=float, default=50e6)
+    parser.add_argument("--step-after", type=int, default=0, help="both words after the change in the step run")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of the step run")
+    parser.add_argument("--step-stop", type=float, default=5.3e-6, help="end of the step run")
     parser.add_argument("--folder", help="simulation folder inside build/, emptied first; build/retune/CORNER by default")
     options = parser.parse_args()
 
@@ -177,6 +219,39 @@ def main():
                      f"its mean over a tone period settles within 5 mV in {settle * 1e9:.1f} ns")
     swing = np.ptp(out[time >= final_from])
     lines.append(f"output swing after the change {swing * 1e3:.1f} mVpp")
+
+    # run the step on one mismatch draw
+    step_folder = folder + "_step"
+    print(f"retune: step run, words g1 {RESET_G1:04b} g2 {RESET_G2:04b} to {options.step_after:04b} on both, "
+          f"mismatch seed {options.seed}, no tone, to {options.step_stop * 1e6:.2f} us")
+    started = clock.time()
+    spice.run("differential step after a code change, one mismatch draw, words loaded through the register",
+              STEP_BODY.format(root=spice.ROOT, after=options.step_after, tword=tword, tload2=tload2,
+                               tdrop2=tdrop2, nclock=nclock, stop=options.step_stop),
+              options.corner, step_folder, seed=options.seed)
+    print(f"retune: step transient took {clock.time() - started:.0f} s")
+    time, supply, bits = load_bits(os.path.join(step_folder, "bits.txt"))
+    for at, (g1, g2) in ((switch - 5e-9, (RESET_G1, RESET_G2)), (time[-1], (options.step_after, options.step_after))):
+        errors = word_errors(time, supply, bits, at, g1, g2)
+        if errors:
+            raise SystemExit(f"retune: register bits {', '.join(errors)} differ from g1 {g1:04b} g2 {g2:04b} "
+                             f"at {at * 1e9:.0f} ns in the step run")
+    time, node_a, out, out_common = load(os.path.join(step_folder, "step.txt"))
+    final_from = options.step_stop - 0.5e-6
+    lines.append(f"step run: g1 {RESET_G1:04b} g2 {RESET_G2:04b} to both words {options.step_after:04b}, copied at "
+                 f"{switch * 1e9:.0f} ns, mismatch seed {options.seed}, no tone, to {options.step_stop * 1e6:.2f} us")
+    node_before, node_after = before_value(time, node_a, switch), node_a[time >= final_from].mean()
+    lines.append(f"node A differential: {node_before * 1e3:+.2f} mV before, {node_after * 1e3:+.2f} mV after")
+    out_before, out_after = before_value(time, out, switch), out[time >= final_from].mean()
+    peak, _ = excursion(time, out, switch, final_from)
+    settle = settling(time, out, switch, final_from, 1e-3)
+    lines.append(f"output differential: {out_before * 1e3:+.2f} mV before, {out_after * 1e3:+.2f} mV after, "
+                 f"largest departure from the final value {peak * 1e3:+.2f} mV, "
+                 f"settles within 1 mV in {settle * 1e6:.2f} us")
+    peak, final = excursion(time, out_common, switch, final_from)
+    settle = settling(time, out_common, switch, final_from, 1e-3)
+    lines.append(f"output common mode: final {final * 1e3:.1f} mV, excursion {peak * 1e3:+.1f} mV, "
+                 f"settles within 1 mV in {settle * 1e6:.2f} us")
     record = os.path.join(spice.ROOT, "runs", f"retune_{options.corner}.txt")
     os.makedirs(os.path.dirname(record), exist_ok=True)
     with open(record, "w") as handle:

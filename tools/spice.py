@@ -69,26 +69,31 @@ def kit():
     return tech
 
 
-def corner_lines(corner, corners=None, models="models"):
-    """Library, temperature and supply lines of one corner."""
+def corner_lines(corner, corners=None, models="models", seed=None):
+    """Library, temperature and supply lines of one corner, with the kit's mismatch drawn from seed if given."""
     corners = CORNERS if corners is None else corners
     if corner not in corners:
         raise CornerError(f"spice: unknown corner {corner}, expected one of {', '.join(corners)}")
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise CornerError(f"spice: a mismatch seed is a positive integer, not {seed!r}")
     setting = corners[corner]
+    drawn = "" if seed is None else "_mismatch"
     lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{setting['process']}",
-        f".lib {models}/cornerRES.lib res_{setting['res']}",
-        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}",
+        f".lib {models}/cornerMOSlv.lib mos_{setting['process']}{drawn}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}{drawn}",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}{drawn}",
+        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}{drawn}",
         f".temp {setting['temp']:g}",
         f".param vdd={setting['vdd']:g}",
     ]
+    if seed is not None:
+        lines.insert(0, f".option seed={seed}")
     lines += [f".param {name}={value}" for name, value in setting["params"].items()]
     return lines
 
 
-def header(corner):
-    lines = corner_lines(corner, models=os.path.join(kit(), "models"))
+def header(corner, seed=None):
+    lines = corner_lines(corner, models=os.path.join(kit(), "models"), seed=seed)
     lines += [f".include {ROOT}/cells/{cell}.spice" for cell in CELLS]
     if not os.path.isfile(GM1):
         raise SystemExit(f"spice: no extracted gm1 at {GM1}; run make extract")
@@ -119,14 +124,14 @@ def fresh(folder):
     os.makedirs(path)
 
 
-def run(title, body, corner, folder):
+def run(title, body, corner, folder, seed=None):
     """Write title, corner header and body to an emptied folder/run.sp, run ngspice there, return its log."""
     fresh(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write(f"{title}\n{header(corner)}{body}\n.end\n")
+        handle.write(f"{title}\n{header(corner, seed)}{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
