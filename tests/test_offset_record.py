@@ -80,6 +80,19 @@ class Collect(unittest.TestCase):
             with self.assertRaises(offset_record.RecordError):
                 offset_record.collect(folder, 2)
 
+    def test_node_a_is_read_apart_from_the_output(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_samples(folder, ["offset_mv = 1.5\nnode_a_offset_mv = -7.25\n",
+                                   "node_a_offset_mv = 12\noffset_mv = -2\n"])
+            self.assertEqual(offset_record.collect(folder, 2), [1.5, -2.0])
+            self.assertEqual(offset_record.collect(folder, 2, "node_a_offset_mv"), [-7.25, 12.0])
+
+    def test_missing_node_a_figure_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_samples(folder, ["offset_mv = 1.5\nnode_a_offset_mv = 3\n", "offset_mv = -2\n"])
+            with self.assertRaises(offset_record.RecordError):
+                offset_record.collect(folder, 2, "node_a_offset_mv")
+
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             os.makedirs(os.path.join(folder, "tt_sample_1"))

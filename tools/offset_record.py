@@ -10,42 +10,43 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURE = re.compile(r"^offset_mv = (\S+)\s*$")
 TARGET_MV = 10.0
 ROW_MV = 15.0
+NODE_A_MV = 30.0
 
 
 class RecordError(Exception):
     pass
 
 
-def sample_offset(log):
-    """The one offset_mv figure that a sample's run.log prints."""
+def sample_offset(log, name="offset_mv"):
+    """The one figure of that name that a sample's run.log prints."""
+    figure = re.compile(rf"^{re.escape(name)} = (\S+)\s*$")
     if not os.path.isfile(log):
         raise RecordError(f"{log}: missing")
     values = []
     with open(log, errors="replace") as handle:
         lines = handle.readlines()
     for line in lines:
-        match = FIGURE.match(line.strip())
+        match = figure.match(line.strip())
         if match:
             try:
                 values.append(float(match.group(1)))
             except ValueError:
-                raise RecordError(f"{log}: offset_mv is not a number: {match.group(1)}")
+                raise RecordError(f"{log}: {name} is not a number: {match.group(1)}")
     if len(values) != 1:
-        raise RecordError(f"{log}: expected one offset_mv figure, found {len(values)}")
+        raise RecordError(f"{log}: expected one {name} figure, found {len(values)}")
     if not math.isfinite(values[0]):
-        raise RecordError(f"{log}: offset_mv is {values[0]}")
+        raise RecordError(f"{log}: {name} is {values[0]}")
     return values[0]
 
 
-def collect(folder, samples):
-    """Offsets of samples 1 to samples, in order; every sample must have its figure."""
+def collect(folder, samples, name="offset_mv"):
+    """Figures of samples 1 to samples, in order; every sample must have its figure."""
     found = glob.glob(os.path.join(folder, "tt_sample_*"))
     if len(found) != samples:
         raise RecordError(f"{folder}: {len(found)} sample folders, expected {samples}")
-    return [sample_offset(os.path.join(folder, f"tt_sample_{number}", "run.log"))
+    return [sample_offset(os.path.join(folder, f"tt_sample_{number}", "run.log"), name)
             for number in range(1, samples + 1)]
 
 
@@ -68,7 +69,7 @@ def statistics(offsets):
     }
 
 
-def report(stats, command, stamp):
+def report(stats, node_a, command, stamp):
     return "\n".join([
         "Output offset with both words 0000, mismatch samples at tt",
         "",
@@ -82,6 +83,12 @@ def report(stats, command, stamp):
         f"spread: {stats['least_mv']:.2f} to {stats['greatest_mv']:.2f} mV",
         f"samples beyond {TARGET_MV:g} mV: {stats['beyond_target']}",
         f"samples beyond {ROW_MV:g} mV: {stats['beyond_row']}",
+        "",
+        "Node A, differential, behind the coupling capacitors",
+        f"mean: {node_a['mean_mv']:.3f} mV",
+        f"sigma: {node_a['sigma_mv']:.3f} mV",
+        f"3 sigma about the mean: {node_a['three_sigma_mv']:.2f} mV (budget {NODE_A_MV:g} mV)",
+        f"spread: {node_a['least_mv']:.2f} to {node_a['greatest_mv']:.2f} mV",
         "",
     ])
 
@@ -105,11 +112,12 @@ def main():
 
     # read every sample's figure
     try:
-        offsets = collect(os.path.join(ROOT, args.out, "spec", "offset"), args.samples)
-        stats = statistics(offsets)
+        folder = os.path.join(ROOT, args.out, "spec", "offset")
+        stats = statistics(collect(folder, args.samples))
+        node_a = statistics(collect(folder, args.samples, "node_a_offset_mv"))
     except RecordError as error:
         raise SystemExit(f"offset: {error}")
-    text = report(stats, " ".join(command), datetime.datetime.now(datetime.timezone.utc))
+    text = report(stats, node_a, " ".join(command), datetime.datetime.now(datetime.timezone.utc))
     with open(os.path.join(ROOT, args.record), "w") as handle:
         handle.write(text)
     print(text, end="")
