@@ -97,22 +97,28 @@ model-noise:
 clean:
 	rm -rf build
 
-# gm1 layout from the Magic script, GDS under build/layout
-# The GDS is removed first, because Magic exits 0 when its script stops on an error.
+# gm1 and bias layouts from their Magic scripts, GDS under build/layout
+# Each GDS is removed first, because Magic exits 0 when its script stops on an error.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	rm -f build/layout/gm1.gds build/layout/gm1_unit.gds build/layout/cmfb.gds
+	rm -f build/layout/gm1.gds build/layout/gm1_unit.gds build/layout/cmfb.gds build/layout/bias.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm1.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(MAGIC) layout/gm1.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -E "^gm1|rror" build/layout/magic.log || true
 	test -s build/layout/gm1.gds -a -s build/layout/gm1_unit.gds -a -s build/layout/cmfb.gds
 	$(PYTHON) tools/placement.py build/layout/gm1.gds
+	$(MAGIC) layout/bias.tcl < /dev/null > build/layout/magic_bias.log 2>&1
+	@grep -E "^bias|rror" build/layout/magic_bias.log || true
+	test -s build/layout/bias.gds
 
-# extracted gm1 for the simulations: Magic's netlist through the sign-off's own extraction, with
-# each transistor's fingers merged into one multi-finger device, which halves the time of a run,
-# and the starting guesses of its unit tails, which the benches include
+# extracted gm1 and bias for the simulations: Magic's netlists through the sign-off's own extraction,
+# with each transistor's fingers merged into one multi-finger device, which halves the time of a run,
+# and the starting guesses of gm1's unit tails, which the benches include
 extract: layout
 	$(SIGNOFF) extract signoff/gm1.toml gm1
 	$(PYTHON) tools/merge_fingers.py build/extracted/gm1.spice build/layout/gm1_merged.spice
 	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses.spice xdut.xgint,xdut.xgfb guess_tail1
 	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses_cmfb.spice xint,xfb tailgm1
 	$(PYTHON) tools/gm1_guesses.py build/layout/gm1_merged.spice build/layout/gm1_guesses_gm1.spice xdut,xfb guess_tail
+	$(SIGNOFF) extract signoff/bias.toml bias
+	$(PYTHON) tools/merge_fingers.py build/extracted/bias.spice build/layout/bias_merged.spice

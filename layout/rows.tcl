@@ -55,15 +55,15 @@ proc gds_record {type data} {
     return [binary format SH4 [expr {[string length $data] + 4}] $type][set data]
 }
 
-proc resistor_marks {w l {cell rppd_marks}} {
+proc resistor_marks {w l {cell rppd_marks} {vertical 0}} {
     global outdir
     set name [binary format a[expr {([string length $cell] + 1) / 2 * 2}] $cell]
-    set half_length [expr {round(($l / 2.0 + 0.61) * 1000)}]
-    set half_width [expr {round(($w / 2.0 + 0.18) * 1000)}]
+    set half_x [expr {round(($l / 2.0 + 0.61) * 1000)}]
+    set half_y [expr {round(($w / 2.0 + 0.18) * 1000)}]
+    if {$vertical} {lassign [list $half_y $half_x] half_x half_y}
     set stamp [binary format S12 {0 1 1 0 0 0 0 1 1 0 0 0}]
     set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
-    set xy [binary format I10 [list -$half_length -$half_width $half_length -$half_width \
-        $half_length $half_width -$half_length $half_width -$half_length -$half_width]]
+    set xy [binary format I10 [list -$half_x -$half_y $half_x -$half_y $half_x $half_y -$half_x $half_y -$half_x -$half_y]]
     set data [gds_record 0002 [binary format S 600]]
     append data [gds_record 0102 $stamp] [gds_record 0206 $name] [gds_record 0305 $units]
     append data [gds_record 0502 $stamp] [gds_record 0606 $name]
