@@ -1,4 +1,4 @@
-"""Picture of the gm1 layout."""
+"""Picture of a drawn layout from its GDS, gm1 unless --top names another top cell."""
 
 import argparse
 import os
@@ -6,8 +6,8 @@ import sys
 
 import klayout.lay as lay
 
-# layers shown, drawn over one another in this order
-SHOWN = ["1/0", "31/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "36/0", "126/0"]
+# layers shown, drawn over one another in this order, with SalBlock (28/0) marking the poly resistors
+SHOWN = ["1/0", "31/0", "5/0", "28/0", "8/0", "10/0", "30/0", "50/0", "67/0", "36/0", "126/0"]
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
-    parser.add_argument("--top", default="gm1")
+    parser.add_argument("--top", default="gm1", help="top cell to draw (default gm1)")
     options = parser.parse_args()
     if not os.path.isfile(options.gds):
         print(f"layout_png: no file {options.gds}")
