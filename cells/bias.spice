@@ -6,8 +6,8 @@
 xm1 pgate pgate vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2      ; gm1 input device at its 11 uA, so the pairs' gm follows 1/R
 xm2 ngate pgate degen degen sg13_lv_pmos w=48u l=0.5u ng=8  ; four times xm1, own well
 xr1 vdd degen vss rppd w=0.5u l=14.5u b=0                   ; gm of xm1 167 uS at tt
-xm3 ngate ngate vss vss sg13_lv_nmos w=4u l=3u ng=2         ; long, for the Vds difference to xm4, two fingers for the ABBA layout
-xm4 pgate ngate vss vss sg13_lv_nmos w=4u l=3u ng=2         ; two fingers for the ABBA layout with xm3
+xm3 ngate ngate vss vss sg13_lv_nmos w=4u l=3u ng=1         ; long, for the Vds difference to xm4
+xm4 pgate ngate vss vss sg13_lv_nmos w=4u l=3u ng=1
 
 * start-up
 xm5 kick vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1         ; 0.5 uA pull-up
@@ -15,7 +15,7 @@ xm6 kick ngate vss vss sg13_lv_nmos w=2u l=3u ng=1          ; ten times xm5 once
 xm7 pgate kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * vbp, tail replica under a load cascode
-xm8 vbp ngate vss vss sg13_lv_nmos w=8u l=3u ng=4           ; two tails' current, halves the settling of vbp, two fingers each side of xm3 and xm4
+xm8 vbp ngate vss vss sg13_lv_nmos w=8u l=3u ng=2           ; two tails' current, halves the settling of vbp
 xm9 ptail vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 xm10 vbp vbcp ptail vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
@@ -23,7 +23,7 @@ xm10 vbp vbcp ptail vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * xm13 only conducts while vbp is above its final value, and is reverse biased by 0.4 V in operation.
 xm11 slew vbp vdd vdd sg13_lv_pmos w=5u l=2u ng=1           ; 1.3 times the xm12 current or more at the final vbp
 xm12 slew ngate vss vss sg13_lv_nmos w=1u l=3u ng=1
-xm13 vss slew vbp vbp sg13_lv_pmos w=8u l=0.13u ng=2        ; own well, keeps its drive as vbp falls, two fingers halve its layout row
+xm13 vss slew vbp vbp sg13_lv_pmos w=8u l=0.13u ng=1        ; own well, keeps its drive as vbp falls
 
 * vbcp, drop on xr2 plus a cascode Vgs
 xr2 vdd pload vss rppd w=0.5u l=115u b=0                    ; load Vds 0.18 V at slow

@@ -6,7 +6,8 @@ file mkdir $outdir
 # device sizes, finger width and length in um
 # Each entry is the schematic's w over ng.
 array set size {
-    core     {2 3}
+    core     {4 3}
+    copy     {2 3}
     slew     {1 3}
     sink     {5 2}
     cascode  {10 0.15}
@@ -20,18 +21,18 @@ array set size {
     drop     {5 0.13}
     switch   {2 0.13}
     rise     {1.5 0.5}
-    pulldown {4 0.13}
+    pulldown {8 0.13}
     kick     {0.3 20}
     release  {1 0.5}
 }
 
 # rows, bottom to top: type, segments, and the rail of a well of its own
-# The two wells of their own (xm2 on degen, xm13 on vbp) lie between NMOS rows. xm3 and xm4 are
-# interleaved ABBA with xm8 on both sides, xm26 and xm27 ABBA, and xm9 and xm24 pairwise ABAB BABA.
-# The start-up devices sit next to the resistor strings.
+# The two wells of their own (xm2 on degen, xm13 on vbp) lie between NMOS rows. xm3 and xm4 share
+# their source between the two fingers of xm8, xm26 and xm27 are interleaved ABBA, and xm9 and xm24
+# pairwise ABAB BABA. The start-up devices sit next to the resistor strings.
 set rows {
-    {nmos {{slew {slew ngate vss}} {core {vbcp ngate vss ngate vbp ngate vss}}
-           {core {ngate ngate vss ngate pgate ngate vss ngate ngate}} {core {vss ngate vbp ngate vss}}}}
+    {nmos {{slew {slew ngate vss}} {copy {vbcp ngate vss}} {core {vss ngate vbp}} {core {pgate ngate vss ngate ngate}}
+           {core {vbp ngate vss}}}}
     {pmos {{pair {degen pgate ngate pgate degen pgate ngate pgate degen pgate ngate pgate degen pgate ngate pgate degen}}} degen}
     {nmos {{sink {rise vbn vss vbn rfold vbn vss vbn rfold vbn vss}} {sink {nfold nfold vss}}}}
     {pmos {{pair {vdd pdiode pdiode}} {pair {pgate pgate vdd pgate pgate}} {pair {rfold vcm rsrc vcm vbn vcm rsrc vcm rfold}}}}
@@ -43,9 +44,9 @@ set rows {
            {pcascode {cfeed vbcp vbcn}} {wide {wfeed vbcp cwide}} {kick {vdd vss kick}} {drop {vdd pload pload}}
            {switch {rtail vss rsrc vss rtail vss rsrc vss rtail}} {rise {vdd pgate rise}}}}
     strings
-    {nmos {{core {kick ngate vss}} {release {pgate kick vss}} {cascode {vbn cwide rfold cwide vbn cwide rfold cwide vbn}}
+    {nmos {{copy {kick ngate vss}} {release {pgate kick vss}} {cascode {vbn cwide rfold cwide vbn cwide rfold cwide vbn}}
            {cascode {nfold cwide cwide}} {fold {nfold vbcn vbcn}} {follower {vbn rise vdd}}}}
-    {pmos {{pulldown {vss slew vbp slew vss}}} vbp}
+    {pmos {{pulldown {vss slew vbp}}} vbp}
 }
 
 # vbuf tap of the vcm string: lengths of xr5 and xr6 in um
