@@ -61,7 +61,8 @@ set strings [list \
     xr5 [list vcm vbuf [lindex $tap 0]] \
     xr6 [list vbuf vss [lindex $tap 1]]]
 
-# Each string is cut into strips near strip_length, joined on metal2 at alternate ends.
+# Each string is cut into strips near strip_length, joined on metal2 at alternate ends. Every strip past
+# the first adds two heads of the kit's rppd model (70 ohm each at 0.5 um), so xr2 is 1.2 % higher.
 set strip_width 0.5
 set strip_length 20
 set strip_pitch 1.2
@@ -82,7 +83,7 @@ set margin 1.0
 source [file join [file dirname [info script]] rows.tcl]
 
 # strips of every string, left to right between two dummies
-# A strip is its length, bottom net and top net; a link joins it to the next strip at one end.
+# A strip is its length, its bottom and top nets, and the end (top or bottom) that links it to the next.
 proc cut_strings {strings} {
     global strip_length
     set strips {}
@@ -134,7 +135,7 @@ proc strip_marks {strips} {
     return $marks
 }
 
-# draw the strips bottom-aligned at x, y; returns the spine vias
+# draw the strips bottom-aligned at x, y, and return the spine vias
 proc draw_strings {plan x y spinex marks} {
     global strip_pitch strip_width
     set y0 [expr {$y + [dict get $plan y0]}]
