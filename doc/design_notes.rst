@@ -850,6 +850,240 @@ Layout generator traps
   configuration outside the project), and the lines leave the schematic when
   the extracted gm1 is returned to the filter.
 
+Bias layout
+-----------
+
+The bias generator is drawn by layout/bias.tcl from the kit's device
+generators, with the row, track and spine procedures that it shares with gm1
+(layout/rows.tcl). ``make layout`` writes build/layout/bias.gds, and
+``make extract`` writes the sign-off's extraction (build/extracted/bias.spice)
+and a copy with each transistor's fingers merged for the benches of the filter
+(build/layout/bias_merged.spice, 87 fingers into 40 transistors, dummies
+included). The cell is 58.26 x 137.26 um, 7,996.8 um² in the LVS of the run
+below, and carries 503.6 fF of extracted wiring.
+
+.. image:: bias_layout.png
+
+The devices stand in nine rows, each closed at both ends by a shorted dummy
+finger on the row's rail, which LVS drops. Every finger is the schematic's
+width over its ng, so the schematic is unchanged. The two wells of their own
+lie between NMOS rows, and the start-up devices sit in the rows on either side
+of the resistor strings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Devices
+     - Arrangement
+   * - 1, NMOS
+     - xm12, xm16, xm8, xm4, xm3
+     - xm4 and xm3 share their source between the two fingers of xm8
+   * - 2, PMOS, well on degen
+     - xm2
+     - eight fingers
+   * - 3, NMOS
+     - xm31, xm29, xm23
+     - xm31 at the end of the xm29 fingers
+   * - 4, PMOS
+     - xm33, xm1, xm26, xm27
+     - xm26 and xm27 interleaved ABBA
+   * - 5, PMOS
+     - xm11, xm17, xm9, xm24, xm19
+     - xm9 and xm24 in pairs, ABAB BABA, between the two fingers of xm17
+   * - 6, PMOS
+     - xm10, xm15, xm18, xm20, xm5, xm14, xm25, xm30
+     - the start-up pull-up xm5 (0.3/20 um) in the middle
+   * - 7, rppd
+     - xr1 to xr6
+     - 22 strips between two dummy strips on vss
+   * - 8, NMOS
+     - xm6, xm7, xm28, xm22, xm21, xm32
+     - the start-up devices xm6 and xm7 at the left end
+   * - 9, PMOS, well on vbp
+     - xm13
+     - one finger of 8 um
+
+Each string is cut into strips of about 20 um, bottom-aligned 1.2 um apart and
+joined on metal2 at alternate ends. The lengths of xr5 and xr6, which set the
+vbuf tap, are the single line ``set tap {20 108}`` of the script, and their
+strips follow from it. Every strip past the first adds two 70 ohm heads of the
+kit's rppd model, 1.2 % on xr2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Ends
+     - Length (um)
+     - Strips (um)
+   * - xr1
+     - vdd, degen
+     - 14.5
+     - 14.5
+   * - xr2
+     - vdd, pload
+     - 115
+     - 5 x 19.16 and 19.2
+   * - xr3
+     - nfold, vss
+     - 57
+     - 3 x 19
+   * - xr4
+     - pdiode, vcm
+     - 117
+     - 6 x 19.5
+   * - xr5
+     - vcm, vbuf
+     - 20
+     - 20
+   * - xr6
+     - vbuf, vss
+     - 108
+     - 5 x 21.6
+
+Every net runs on a vertical metal4 spine. The ports are spines over the whole
+height, labelled at the top edge (y = 136.96 um). The inner nets are labelled
+on their spines as well, so that a probe such as v(xbias.ngate) still reaches
+the extraction under a layout fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - x (um)
+   * - vss
+     - 2.17
+   * - vbcp
+     - 9.205
+   * - vbp
+     - 18.58
+   * - vbcn
+     - 25.615
+   * - vbn
+     - 42.025
+   * - vcm
+     - 51.4
+   * - vbuf
+     - 53.745
+   * - vdd
+     - 56.09
+
+In the run ``signoff run signoff/bias.toml`` of 2026-12-24 23:36 UTC, DRC has
+no error, LVS matches, and bias_startup is met on the extraction at the five
+locked corners. The verdict is FAIL only because the pending list still holds
+the row bias:spec:bias_startup, under which nothing fails now, and which must
+be removed. The crossings come from ``signoff sim signoff/bias.toml startup
+--corner C --at X`` on the same layout (23:35 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (us)
+     - Bias current (uA)
+   * - tt
+     - 0.615
+     - 90.99
+   * - slow
+     - 1.222
+     - 58.72
+   * - fast
+     - 0.355
+     - 127.72
+   * - slow_bcs
+     - 0.883
+     - 75.03
+   * - fast_wcs
+     - 0.565
+     - 101.01
+   * - slow, 85 C
+     - 1.015
+     - 85.09
+   * - fast, -40 C
+     - 0.375
+     - 95.72
+   * - fast, 1.08 V
+     - 0.455
+     - 116.77
+   * - slow, 1.32 V
+     - 0.823
+     - 68.12
+
+On the schematic the same bench gives 0.634 us at tt and 1.227 us at slow
+(``--schematic``, 23:35 UTC). The operating points of the two netlists at tt
+(ngspice alone, with the bench's model lines, 1.2 V and 27 C, 23:35 UTC)
+differ by at most 3.0 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Schematic
+     - Extraction
+   * - vbp (mV)
+     - 677.60
+     - 677.64
+   * - vbn (mV)
+     - 322.73
+     - 322.66
+   * - vbcn (mV)
+     - 681.68
+     - 683.20
+   * - vbcp (mV)
+     - 406.67
+     - 403.65
+   * - vcm (mV)
+     - 389.43
+     - 389.17
+   * - vbuf (mV)
+     - 328.01
+     - 328.31
+   * - supply current (uA)
+     - 91.05
+     - 90.99
+
+vbcp falls most, because xr2's extra heads raise its drop. The merged copy
+gives the same operating point to 20 nV.
+
+The planted fault bias_dead_startup draws the drain of the start-up pull-down
+xm7 on ngate instead of pgate. In the run above it is caught by bias_startup
+at slow, where the generator settles at 4.24 uA against 58.72 uA designed,
+and at slow_bcs (5.06 uA against 75.03 uA). At tt, fast and fast_wcs the
+generator still starts. LVS fails on it as well, with ngate and pgate
+unmatched (``signoff run signoff/bias.toml --only lvs`` in a copy of the
+project with the patch, 23:37 UTC).
+
+Five failures were met on the way.
+
+- Strip counts. The first build cut xr2, xr4 and xr6 into five strips and
+  xr3 into two, because Tcl divides integers as integers (115 / 20 is 5). The
+  lengths are now taken as reals.
+- Resistors without EXTBlock. The first LVS found no rppd in the layout, and
+  DRC found pSD.b and EXTB.c. The marks cell of EXTBlock and pSD (Layout
+  generator traps) holds only layers that Magic does not know, so Magic takes
+  its box as a point at its origin. Placed with a rotation, getcell puts that
+  box's corner, which is the rectangle's centre, at the given lower-left
+  corner, and the marks lay half a strip off. They are now placed at the
+  strip's centre.
+- Rppd.d. With the rotation kept, the 24 strips still failed Rppd.d (EXTBlock
+  enclosure of GatPoly at least 0.18 um) at their bottom ends by 5 nm,
+  because the rotated cell landed 5 nm above its strip. Rounding the centres
+  to 10 nm did not help. The marks procedure now writes the rectangle
+  upright for a vertical strip, and the cell is placed without rotation.
+- M2.d. 32 Metal2 area errors at the joined strip ends, where the generator's
+  metal2 over the end via is smaller than 0.144 um². The joins moved from
+  metal1 to metal2, which covers both ends.
+- Finger widths. The first layout drew xm3 and xm4 as two fingers of 2 um
+  each, interleaved ABBA, and xm8 as four, with their ng raised to match in
+  the schematic. The kit's PSP model applies its narrow-width effects per
+  finger, and with xm3's fingers as narrow as xm16's the copy that sets vbcp
+  changed: at tt vbcp fell from 406.7 to 379.7 mV on the schematic (ngspice
+  operating point, 23:33 UTC). The schematic's finger counts are kept, and
+  the layout draws the 4 um fingers that they give, so xm3 and xm4 share a
+  source instead of ABBA. Equal fingers throughout the mirror would match
+  better, but only with the copies to vbcp and the other lines sized again.
+
 The model against the transistors
 ---------------------------------
 
