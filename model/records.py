@@ -17,7 +17,7 @@ from model import blocks  # noqa: E402
 from model.bench import simulate  # noqa: E402
 from model.biquad import ModelError, half_power_edges, step_ratios  # noqa: E402
 
-LEAVES = ["gm2_unit", "cmfb", "bias", "buffer"]
+LEAVES = ["gm2_unit", "cmfb", "buffer"]
 RUNS = os.path.join(ROOT, "runs")
 BUILD = os.path.join(ROOT, "build", "model")
 G2_WORD = 8
@@ -50,12 +50,13 @@ def corner_files(corner, folder, mismatch=False):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    if not os.path.isfile(spice.GM1):
-        raise RecordError(f"records: no extracted gm1 at {spice.GM1}; run make extract")
+    for name, path in (("gm1", spice.GM1), ("bias", spice.BIAS)):
+        if not os.path.isfile(path):
+            raise RecordError(f"records: no extracted {name} at {path}; run make extract")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         handle.write("".join(f".include {ROOT}/cells/{leaf}.spice\n" for leaf in LEAVES))
-        handle.write(f".include {spice.GM1}\n")
+        handle.write(f".include {spice.GM1}\n.include {spice.BIAS}\n")
     return header, netlist
 
 
@@ -129,7 +130,7 @@ x{name} inp inn {name}outp {name}outn vdd {name}cmc vbp vbn vbcn vbcp vdd 0 gm1_
     names = " ".join(f"g{index}" for index in range(units))
     return f"""g1 units with mismatch
 .include {header}
-.include {ROOT}/cells/bias.spice
+.include {spice.BIAS}
 .include {ROOT}/cells/gm1_unit.spice
 .options method=gear reltol=1e-4
 vdd vdd 0 {{vdd}}

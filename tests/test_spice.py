@@ -130,26 +130,39 @@ class LimitsFile(unittest.TestCase):
 
 
 class Header(unittest.TestCase):
-    def test_missing_extracted_gm1_fails(self):
-        saved = spice.GM1
+    def header_with(self, gm1, bias):
+        saved = spice.GM1, spice.BIAS
         try:
-            spice.GM1 = os.path.join(HERE, "cases", "no_such_gm1.spice")
-            with self.assertRaises(SystemExit):
-                spice.header("tt")
+            spice.GM1, spice.BIAS = gm1, bias
+            return spice.header("tt")
         finally:
-            spice.GM1 = saved
+            spice.GM1, spice.BIAS = saved
 
-    def test_gm1_schematic_not_included(self):
+    def test_missing_extracted_gm1_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            saved = spice.GM1
-            try:
-                spice.GM1 = write(folder, "* stand-in for the extracted gm1\n")
-                text = spice.header("tt")
-            finally:
-                spice.GM1 = saved
+            bias = write(folder, "* stand-in for the extracted bias\n")
+            with self.assertRaises(SystemExit):
+                self.header_with(os.path.join(HERE, "cases", "no_such_gm1.spice"), bias)
+
+    def test_missing_extracted_bias_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gm1 = write(folder, "* stand-in for the extracted gm1\n")
+            with self.assertRaises(SystemExit):
+                self.header_with(gm1, os.path.join(HERE, "cases", "no_such_bias.spice"))
+
+    def test_drawn_schematics_not_included(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gm1 = os.path.join(folder, "gm1_stand_in.spice")
+            bias = os.path.join(folder, "bias_stand_in.spice")
+            for path in (gm1, bias):
+                with open(path, "w") as handle:
+                    handle.write("* stand-in for an extraction\n")
+            text = self.header_with(gm1, bias)
         self.assertNotIn("cells/gm1.spice", text)
         self.assertNotIn("cells/gm1_unit.spice", text)
-        self.assertIn(".lib", text)
+        self.assertNotIn("cells/bias.spice", text)
+        self.assertIn(f".include {gm1}", text)
+        self.assertIn(f".include {bias}", text)
 
 
 class FreshFolder(unittest.TestCase):

@@ -12,7 +12,7 @@ import spice
 
 RUNS = os.path.join(spice.ROOT, "runs")
 DOC = os.path.join(spice.ROOT, "doc")
-NETLIST = "gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic"
+NETLIST = "gm1 and bias extracted (build/layout/gm1_merged.spice, build/layout/bias_merged.spice), other blocks schematic"
 
 # The filter in the benches' fixture with its starting guesses, driven by 1 V of differential AC input, as
 # the AC curves run it. {root} is left for the script's own format.

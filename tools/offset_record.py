@@ -74,7 +74,7 @@ def report(stats, node_a, command, stamp):
         "Output offset with both words 0000, mismatch samples at tt",
         "",
         f"command: {command}",
-        f"run: {stamp:%Y-%m-%d %H:%M} UTC, gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic",
+        f"run: {stamp:%Y-%m-%d %H:%M} UTC, gm1 and bias extracted (make extract), other blocks schematic",
         f"samples: {stats['samples']}",
         f"mean: {stats['mean_mv']:.3f} mV",
         f"sigma: {stats['sigma_mv']:.3f} mV",

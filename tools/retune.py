@@ -207,7 +207,7 @@ def main():
     final_from = stop - 10 / options.tone
     command = " ".join(["python3", "tools/retune.py"] + sys.argv[1:])
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"# {command}, run {date}, gm1 extracted (build/layout/gm1_merged.spice), other blocks schematic, "
+    lines = [f"# {command}, run {date}, gm1 and bias extracted (make extract), other blocks schematic, "
              "words loaded through tune_reg on the kit's standard cells in the top cell",
              f"words {options.before:04b} to {options.after:04b} on both g1 and g2, copied by the register at "
              f"{switch * 1e9:.0f} ns, "

@@ -12,10 +12,11 @@ LIMITS = os.path.join(ROOT, "signoff", "biquad.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
-CELLS = ["gm2_unit", "cmfb", "bias", "buffer", "gm2", "biquad"]
+CELLS = ["gm2_unit", "cmfb", "buffer", "gm2", "biquad"]
 
-# gm1 is drawn: runs take its extraction, as the sign-off does (make extract)
+# gm1 and bias are drawn: runs take their extractions, as the sign-off does (make extract)
 GM1 = os.path.join(ROOT, "build", "layout", "gm1_merged.spice")
+BIAS = os.path.join(ROOT, "build", "layout", "bias_merged.spice")
 
 
 class CornerError(SystemExit):
@@ -95,9 +96,10 @@ def corner_lines(corner, corners=None, models="models", seed=None):
 def header(corner, seed=None):
     lines = corner_lines(corner, models=os.path.join(kit(), "models"), seed=seed)
     lines += [f".include {ROOT}/cells/{cell}.spice" for cell in CELLS]
-    if not os.path.isfile(GM1):
-        raise SystemExit(f"spice: no extracted gm1 at {GM1}; run make extract")
-    lines.append(f".include {GM1}")
+    for name, path in (("gm1", GM1), ("bias", BIAS)):
+        if not os.path.isfile(path):
+            raise SystemExit(f"spice: no extracted {name} at {path}; run make extract")
+        lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
 
 

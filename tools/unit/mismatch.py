@@ -120,7 +120,7 @@ def main(argv):
             raise SystemExit(f"mismatch: unknown group {group}, expected one of {', '.join(GROUPS)}")
     setting = unit.corner_settings(args.corner, [])
     text = masked(open(args.unit).read(), keep)
-    bias = os.path.join(unit.ROOT, "cells", "bias.spice")
+    bias = os.path.join(unit.ROOT, "build", "layout", "bias_merged.spice")
     enable = "0" if args.off else "{vdd}"
     values = []
     for seed in range(1, args.samples + 1):

@@ -187,7 +187,8 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--at", action="append", default=[], help="vdd=V or temp=C")
     parser.add_argument("--unit", default=os.path.join(ROOT, "cells", "gm1_unit.spice"))
-    parser.add_argument("--bias", default=os.path.join(ROOT, "cells", "bias.spice"))
+    parser.add_argument("--bias", default=os.path.join(ROOT, "build", "layout", "bias_merged.spice"),
+                        help="bias netlist, the extraction by default (make extract)")
     parser.add_argument("--subckt", default="gm1_unit")
     parser.add_argument("--off", action="store_true", help="unit disabled")
     parser.add_argument("--capacitance", type=float, default=1.5e-12, help="C1 for the loss figures")
