@@ -20,8 +20,9 @@ stay the same at every code and only the signal transconductance switches.
                              │ │  └──── GM_FB (gm1, inverting) ◄──┘
                              │ └─ GM_DAMP (gm2, inverting, input on node A)
                              │   C1 across node A, C2 across node B
-                             └──► buffer ──► outp/outn (0.5 pF ADC load)
- bias ──► vbp vbn vbcn vbcp vcm to every block
+                             └──||──► buffer ──► outp/outn (0.5 pF ADC load)
+                               Cc   vbuf
+ bias ──► vbp vbn vbcn vbcp vcm to every block, vbuf to the buffer
 ```
 
 The centre frequency is w0 = G1/sqrt(C1 C2) and the bandwidth is G2/C1, where
@@ -29,7 +30,10 @@ G1 and G2 are the differential transconductances of GM_INT and GM_DAMP. GM_IN
 copies GM_DAMP, so the gain at f0 is close to the buffer's gain at every code
 pair. The input is DC coupled, and vcm is an output for the stage ahead. The
 CMFB of gm1 and gm2 senses senp and senn, which biquad joins to outp and outn,
-so a bench can open the common-mode loop at the sense inputs.
+so a bench can open the common-mode loop at the sense inputs. Each follower
+gate of the buffer is joined to node A through a MIM coupling capacitor (Cc)
+and held at vbuf by an rhigh resistor, so node A's DC offset does not reach the
+output, and the output's differential DC is the buffer's own offset.
 
 | cell | file | ports |
 |---|---|---|
@@ -37,8 +41,8 @@ so a bench can open the common-mode loop at the sense inputs.
 | cmfb | cells/cmfb.spice | outp outn vcm cmc vbp vdd vss |
 | gm1, gm2 (unit array and CMFB) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn senp senn b0 b1 b2 b3 vcm vbp vbn vbcn vbcp vdd vss |
 | gm1_array, gm2_array (19 units and the cmc diode) | cells/gm1.spice, cells/gm2.spice | inp inn outp outn b0 b1 b2 b3 cmc vbp vbn vbcn vbcp vdd vss |
-| bias | cells/bias.spice | vbp vbn vbcn vbcp vcm vdd vss |
-| buffer | cells/buffer.spice | inp inn outp outn vbp vdd vss |
+| bias | cells/bias.spice | vbp vbn vbcn vbcp vcm vbuf vdd vss |
+| buffer (coupling capacitors and gate resistors inside) | cells/buffer.spice | inp inn outp outn vbp vbuf vdd vss |
 | biquad_nodes (C1, C2 and the wiring of nodes A and B) | cells/biquad.spice | ap an bp bn vss |
 | biquad | cells/biquad.spice | inp inn outp outn g1b0..g1b3 g2b0..g2b3 vcm vdd vss |
 | top (tune_reg on standard cells and biquad) | cells/top.spice | inp inn outp outn clk rst_n load g1_in0..g1_in3 g2_in0..g2_in3 vcm vdd vss |
@@ -177,6 +181,21 @@ extracted view, and no bench includes gm1's schematic. The picture is written by
 `$PYTHON_EXE tools/layout_png.py build/layout/gm1.gds doc/gm1_layout.png` from the built GDS.
 
 ![gm1 layout](doc/gm1_layout.png)
+
+The bias generator is drawn by layout/bias.tcl, which shares the row, track
+and spine procedures of layout/rows.tcl with gm1. `make layout` writes
+build/layout/bias.gds. Its devices stand in nine rows, each closed by a
+shorted dummy finger at both ends, with the mirror devices interdigitated, the
+six rppd resistors cut into 22 strips of about 20 um side by side between two
+dummy strips, and the start-up devices in the rows beside the strips. Every
+port is labelled on metal in the top cell. The bias has its own configuration,
+signoff/bias.toml, with DRC, LVS, extraction and the start-up from a supply
+ramp on the extraction, and `make extract` writes the netlist with its fingers
+merged (build/layout/bias_merged.spice), which signoff/biquad.toml names as the
+bias's extracted view. No bench includes the bias schematic. The picture is
+written by `$PYTHON_EXE tools/layout_png.py build/layout/bias.gds doc/bias_layout.png --top bias --width 400`.
+
+![bias layout](doc/bias_layout.png)
 
 ## Model
 
