@@ -39,24 +39,31 @@ def table(name, runs=RUNS):
     return rows
 
 
+def area(name, figures):
+    key = f"{name}.area_um2"
+    if key not in figures:
+        raise SystemExit(f"results: the {name} report has no figure {key} from its LVS")
+    return float(figures[key])
+
+
 def main(argv):
     runs = argv[1] if len(argv) > 1 else RUNS
     biquad, biquad_stamp, _ = verdict("biquad", runs)
-    gm1, gm1_stamp, figures = verdict("gm1", runs)
-    if "gm1.area_um2" not in figures:
-        raise SystemExit("results: the gm1 report has no figure gm1.area_um2 from its LVS")
-    area = float(figures["gm1.area_um2"])
+    gm1, gm1_stamp, gm1_figures = verdict("gm1", runs)
+    bias, bias_stamp, bias_figures = verdict("bias", runs)
+    gm1_area, bias_area = area("gm1", gm1_figures), area("bias", bias_figures)
     block = "\n".join([
         BEGIN,
         f"The tables come from the runs `signoff run signoff/biquad.toml` of {biquad_stamp:%Y-%m-%d %H:%M} UTC "
-        f"(verdict SIGNOFF {biquad}) and `signoff run signoff/gm1.toml` of {gm1_stamp:%Y-%m-%d %H:%M} UTC "
-        f"(verdict SIGNOFF {gm1}), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the "
-        f"project's crossing rows. In every transistor row of the filter both gm1 instances are the "
-        f"extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB "
-        f"are schematics with estimated wire loads, so the sign-off's status column says 'on the "
+        f"(verdict SIGNOFF {biquad}), `signoff run signoff/gm1.toml` of {gm1_stamp:%Y-%m-%d %H:%M} UTC "
+        f"(verdict SIGNOFF {gm1}) and `signoff run signoff/bias.toml` of {bias_stamp:%Y-%m-%d %H:%M} UTC "
+        f"(verdict SIGNOFF {bias}), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the "
+        f"project's crossing rows. In every transistor row of the filter both gm1 instances and the bias are "
+        f"the extracted layouts (Magic's netlists with their fingers merged), while the buffer, gm2 and its "
+        f"CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the "
         f"schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's "
         f"standard-cell transistors, and the model row compares the Python model with the transistors. "
-        f"gm1's own row runs gm1 extracted with the bias schematic. "
+        f"gm1's own row runs gm1 and the bias extracted, and the bias's own row runs the bias extracted. "
         f"tools/results.py "
         f"writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands "
         f"in signoff/pending.",
@@ -69,7 +76,12 @@ def main(argv):
         "",
         table("gm1", runs),
         "",
-        f"Area of the drawn gm1 from the LVS of the same run (gm1.area_um2): {area:,.0f} um2.",
+        "The bias alone, signoff/bias.toml:",
+        "",
+        table("bias", runs),
+        "",
+        f"Areas of the drawn cells from the LVS of the same runs: gm1 {gm1_area:,.0f} um2 (gm1.area_um2), "
+        f"bias {bias_area:,.0f} um2 (bias.area_um2).",
         END,
     ])
     text = open(README).read()
