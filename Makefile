@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 
 CURVES := curve-thd curve-f0 curve-bandwidth curve-response curve-response-g2 curve-noise
 
-.PHONY: all check test netlist signoff response retune offset curves $(CURVES) layout extract top clean \
+.PHONY: all check test netlist signoff response retune offset admittance curves $(CURVES) layout extract top clean \
 	model-codes model-steps model-noise
 
 all: layout extract top netlist test
@@ -34,14 +34,17 @@ netlist:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Both configurations run side by side, gm1's into a log that is printed after the filter's,
-# and make fails if either run failed.
+# The three configurations run side by side, gm1's and the bias's into logs that are printed after
+# the filter's, and make fails if any run failed.
 signoff: all
 	status=0; \
 	$(SIGNOFF) run signoff/gm1.toml > build/signoff_gm1.log 2>&1 & gm1=$$!; \
+	$(SIGNOFF) run signoff/bias.toml > build/signoff_bias.log 2>&1 & bias=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	wait $$gm1 || status=1; \
+	wait $$bias || status=1; \
 	cat build/signoff_gm1.log; \
+	cat build/signoff_bias.log; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
@@ -82,6 +85,11 @@ retune: layout extract top
 # output offset over 200 mismatch samples at typical, recorded in runs/offset_tt.txt
 offset:
 	$(PYTHON) tools/offset_record.py --samples 200
+
+# buffer's input admittance at node A at the five corners and four crossings, recorded in runs/admittance.csv
+# Node A's capacitance comes from the model's block runs, which take the extracted gm1.
+admittance: extract
+	$(PYTHON) tools/admittance.py
 
 # model records, outside CI: every code pair at every corner, the tuning steps over 10,000
 # mismatch draws, and the output noise against the g1 word

@@ -5,12 +5,14 @@
 
 * C1 across node A, halves with opposite bottom plates
 * The series rppd adds a lead that grows with frequency like the folding-node lag, and cancels it.
-xc1a ap r1a cap_cmim w=14.9u l=14.9u                    ; 0.33 pF, C1 about 1.5 pF with the node parasitics
-xr1a r1a an vss rppd w=2u l=12.5u b=0                   ; 1.6 kohm, sets the lead
-xc1b an r1b cap_cmim w=14.9u l=14.9u
-xr1b r1b ap vss rppd w=2u l=12.5u b=0
+* Each half gives up 1.3 fF to the bottom plates of the buffer's coupling capacitors, and its rppd is
+* 0.8 % longer, so that node A's capacitance and the lead stay as they were without the coupling.
+xc1a ap r1a cap_cmim w=14.87u l=14.87u                  ; 0.33 pF, C1 about 1.8 pF with the node parasitics
+xr1a r1a an vss rppd w=2u l=12.6u b=0                   ; 1.6 kohm, sets the lead
+xc1b an r1b cap_cmim w=14.87u l=14.87u
+xr1b r1b ap vss rppd w=2u l=12.6u b=0
 
-* C2 across node B, equal to C1
+* C2 across node B, at the size of C1 before the coupling
 xc2a bp r2a cap_cmim w=14.9u l=14.9u
 xr2a r2a bn vss rppd w=2u l=12.5u b=0
 xc2b bn r2b cap_cmim w=14.9u l=14.9u
@@ -19,6 +21,8 @@ xr2b r2b bp vss rppd w=2u l=12.5u b=0
 * estimated wire loads between the blocks
 xwa1 ap vss cparasitic c=30f
 xwa2 an vss cparasitic c=30f
+xwa3 ap vss cparasitic c=5.3f                          ; bottom plate of the buffer's coupling capacitor
+xwa4 an vss cparasitic c=5.3f
 xwb1 bp vss cparasitic c=20f
 xwb2 bn vss cparasitic c=20f
 

@@ -29,8 +29,9 @@ Block diagram
                                 │ │  └──── GM_FB (gm1, inverting) ◄──┘
                                 │ └─ GM_DAMP (gm2, inverting, input on node A)
                                 │   C1 across node A, C2 across node B
-                                └──► buffer ──► outp/outn (0.5 pF ADC load)
-    bias ──► vbp vbn vbcn vbcp vcm to every block
+                                └──||──► buffer ──► outp/outn (0.5 pF ADC load)
+                                  Cc   vbuf
+    bias ──► vbp vbn vbcn vbcp vcm to every block, vbuf to the buffer
     clk rst_n load g1_in g2_in ──► tune_reg ──► g1 word, g2 word
 
 With G1 and G2 the differential transconductances of GM_INT and GM_DAMP and
@@ -57,7 +58,9 @@ The top cell (``top`` in cells/top.spice) joins tune_reg to the filter.
      - differential signal input, DC coupled, common mode at vcm
    * - outp, outn
      - output
-     - differential output of the source-follower buffer, for a 0.5 pF differential ADC load
+     - differential output of the source-follower buffer, for a 0.5 pF differential ADC load; AC coupled
+       inside from node A, common mode 0.785 to 0.799 V over the five corners and 0.697 to 0.893 V at the
+       supply and temperature crossings (runs/admittance.csv of 2026-12-25 00:36 UTC)
    * - vcm
      - output
      - common-mode reference, to set the common mode of the stage ahead
@@ -348,15 +351,21 @@ Layout and what is drawn
 gm1, the loop transconductor with its 19 units, cmc diode and CMFB, is drawn
 common-centroid with dummy units at every edge (layout/gm1.tcl) and returned to
 both gm1 instances of the filter as its extracted netlist. Its area from LVS is
-given with the electrical table. The bias generator, the buffer, both gm2
-transconductors, the capacitors C1 and C2 and the top cell are not drawn: their
-figures come from schematics with estimated wire loads. tune_reg is placed and
+given with the electrical table. The bias generator is drawn too
+(layout/bias.tcl), with its mirror devices interdigitated and its rppd
+resistors side by side between dummies, and returned to the filter as its
+extracted netlist. The buffer, both gm2 transconductors, the capacitors C1 and
+C2 and the top cell are not drawn: their figures come from schematics with
+estimated wire loads. tune_reg is placed and
 routed alone by the stock OpenROAD flow, and its synthesised netlist acts in
 the function benches on the kit's standard-cell transistors, but it is not
 joined to the filter in a layout.
 
 .. image:: gm1_layout.png
    :width: 480
+
+.. image:: bias_layout.png
+   :width: 240
 
 Known limits
 ------------

@@ -823,6 +823,243 @@ mean of -0.11 mV, with 5 samples beyond 10 mV and none beyond 15 mV
 The 10 mV design target needs the sinks at about twice their length, which
 the NMOS stack under vcm cannot hold at 1.08 V, or less capacitance on the
 folding nodes to pay for their wider drains.
+The offset was then taken out of node A's path by architecture: see
+'Coupled buffer'.
+
+Coupled buffer
+--------------
+
+The output offset of 'Output offset' is node A's DC offset, which the
+followers of the buffer passed to the output. Each follower gate is now joined
+to node A through a MIM coupling capacitor and held at vbuf by rhigh
+resistors, so node A's offset stops at the capacitor and the output's
+differential DC is the buffer's own offset.
+
+- Coupling capacitors: cap_cmim of 20.5 by 20.5 um, 0.63 pF at tt (570 to
+  697 fF over the passive corners), bottom plate on node A. The bottom plate
+  adds about 5.3 fF to each side of node A, so each C1 half went from 14.9 to
+  14.87 um square and its rppd from 12.5 to 12.6 um, which keeps node A's
+  capacitance and the lead as they were (bandwidth_widest holds less than
+  1 % of margin at slow).
+- Gate resistors: four rhigh pieces of 0.5/120 um per side, 1.55 Mohm at tt,
+  each in its follower's well, so that the body capacitance follows the
+  output. Four pieces, because the kit's model puts each piece's body
+  capacitance at its ends and the body is spread along the line.
+- vbuf: a tap of the vcm divider in the bias at 0.85 of vcm, 0.248 V at
+  slow_bcs to 0.412 V at fast_wcs, which leaves the followers' current
+  sources 0.231 V at slow_bcs at the peak of 200 mVpp differential. The
+  README's port table gives the output common mode at each corner.
+- Followers: 40/0.15 um in 8 fingers (from 40/0.2 um).
+
+The admittance run (``make admittance``, runs/admittance.csv of 2026-12-25
+00:36 UTC, 216 s wall and 190 s CPU) drives node A with the buffer, its
+coupling capacitors, its gate resistors and the 0.5 pF load, and takes node
+A's capacitance from the model's block runs on the extracted gm1. At the five
+locked corners and the four crossings it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G at 50 MHz (uS)
+     - Bandwidth taken at 50 MHz (MHz)
+     - Coupling corner (MHz)
+     - Loss at 25 MHz (dB)
+     - C_c over the gate's capacitance
+   * - tt
+     - -1.351
+     - 0.1185
+     - 0.156
+     - 0.209
+     - 33.2
+   * - slow
+     - -1.428
+     - 0.1219
+     - 0.098
+     - 0.205
+     - 35.4
+   * - fast
+     - -1.247
+     - 0.1133
+     - 0.264
+     - 0.205
+     - 31.7
+   * - slow_bcs
+     - -1.293
+     - 0.1188
+     - 0.198
+     - 0.225
+     - 30.2
+   * - fast_wcs
+     - -1.403
+     - 0.1185
+     - 0.130
+     - 0.194
+     - 36.2
+   * - fast, 1.08 V
+     - -1.302
+     - 0.1163
+     - 0.264
+     - 0.215
+     - 30.3
+   * - fast, -40 C
+     - -1.232
+     - 0.1131
+     - 0.198
+     - 0.225
+     - 30.6
+   * - slow, 85 C
+     - -1.460
+     - 0.1216
+     - 0.130
+     - 0.194
+     - 35.6
+   * - slow, 1.32 V
+     - -1.336
+     - 0.1150
+     - 0.098
+     - 0.197
+     - 37.2
+
+The bandwidth taken spreads by 0.0088 MHz over the nine, against 0.2 MHz and
+a spread of 0.05 MHz; the followers on node A directly took 0.18 to 0.19 MHz.
+
+The follower's gate area trades the offset against the admittance. Over 200
+mismatch samples of the buffer alone at tt (tools/buffer_offset.py,
+development runs of 00:33 to 00:49 UTC) and the admittance at tt, slow_bcs
+and fast (tools/admittance.py with ``--follower``, build/admittance/, same
+runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Followers (8 fingers)
+     - Offset at 3 sigma, buffer alone (mV)
+     - Bandwidth taken at 50 MHz (MHz)
+     - C_c over the gate's capacitance
+   * - 40/0.15 um (kept)
+     - 5.62
+     - 0.113 to 0.119
+     - 30.2 to 33.2
+   * - 40/0.2 um
+     - 3.72
+     - 0.175 to 0.184
+     - 27.5 to 30.3
+   * - 40/0.3 um
+     - 3.06
+     - 0.304 to 0.315
+     - 22.5 to 24.7
+
+The 0.2 um follower meets the bandwidth bound but not the 30 times ratio; the
+0.15 um follower meets both with the offset at about half the 10 mV target.
+
+Offset. The offset bench reads the operating point, and checks it (see
+'Offset bench on a checked operating point'). The 30 locked samples give
+5.26 mV at 3 sigma about the mean (sigma 1.74 mV, samples from -3.87 to
+4.53 mV), and node A's offset has a sigma of 4.23 mV, 12.7 mV at 3 sigma
+against its 30 mV (``signoff sim signoff/biquad.toml offset --corner tt``,
+00:38 UTC). Over 200 samples the output's offset is 4.93 mV at 3 sigma about
+a mean of -0.02 mV, from -3.98 to 4.59 mV, none beyond 10 mV, and node A's
+12.90 mV (``make offset``, runs/offset_tt.txt of 00:54 UTC, 6 min 26 s and
+2,334 CPU seconds by ``time``), so the 10 mV design target is met.
+
+Noise. The kit's rhigh makes thermal noise in .noise: with node A held, the
+gates' noise at 1 kHz equals the Nyquist noise of the gates' own impedance
+to within 0.2 % at every corner (the admittance run checks it to 5 %, and
+reads 227.1 nV/sqrt(Hz) at tt). Over the passband of the noise bench at tt
+(45.58 to 59.45 MHz) the coupling capacitors shunt it to node A: the gates
+carry 4.59 uVrms differential, and the whole buffer with node A held puts
+26.2 uVrms at the output (development run of 00:41 UTC, the admittance
+deck with a .noise sweep over that passband). Added in power to the noise
+bench's 282.73 uVrms (``signoff sim signoff/biquad.toml noise --corner tt``,
+00:38 UTC), the gate resistors add 0.04 uVrms. The bench gave 294.51 uVrms
+before the coupling; it now gives less, because the passband and the
+buffer's followers changed with it, and the noise stays above the stretch
+goal of 250 uVrms.
+
+Ringdown at g1 1111, g2 0000, before the coupling (clean-clone run of
+2026-12-24 17:29 UTC) and after it (``signoff sim signoff/biquad.toml
+ringdown --corner C``, development runs of 2026-12-25 00:38 to 00:48 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decay ratio before
+     - Decay ratio after
+   * - tt
+     - 0.314
+     - 0.306
+   * - slow
+     - 0.262
+     - 0.256
+   * - fast
+     - 0.567
+     - 0.551
+   * - slow_bcs
+     - 1.617
+     - 1.564
+   * - fast_wcs
+     - 0.081
+     - 0.079
+   * - fast, -40 C, 1.08 V
+     - 1.362
+     - 1.321
+   * - fast, -40 C, 1.32 V
+     - 0.919
+     - 0.892
+
+The coupled followers take about 0.07 MHz less bandwidth from node A, and the
+ring decays a little faster at every corner; the loop's stability is the
+subject of the next change of the g1 unit.
+
+Other rows of the same development runs, after the coupling: bandwidth_widest
+18.20 MHz at slow (18.16 before) and bandwidth_narrowest 7.64 MHz at fast_wcs
+(7.61 before), the slow crossings 6.97, 4.88 and 6.47 MHz and the fast_wcs
+crossings 7.64 and 7.03 MHz; THD -50.29 dBc at slow (-51.6 before); the
+function row 19.44 dB at tt on the top cell (19.55 before).
+
+Failures met:
+
+1. With the gate resistors' bodies on the substrate, each rhigh body loaded
+   its gate with about 7 fF and a conductance that follows the resistor
+   corner. The gate carried 25.2 to 26.7 fF, the ratio fell to 21.4 to 27.7,
+   the loss at 25 MHz rose to 0.31 to 0.43 dB, and the bandwidth taken
+   spread by 0.0555 MHz, from -0.0096 MHz at fast to 0.0459 MHz at slow
+   (tools/admittance.py on a copy of the cell with the bodies on vss,
+   build/admittance/body_vss.csv, development run of 00:50 UTC). Fix: each
+   resistor lies in its follower's well, whose potential follows the output,
+   so the body capacitance is bootstrapped; the well adds about 80 fF to each
+   output, which the cell carries as an estimated load.
+2. The first sizes (C_c 20 um square, one rhigh of 0.5/240 um per side on
+   the substrate, followers 40/0.2 um) gave the offset row 4.19 mV at 3 sigma
+   (development run of 2026-12-24 23:25 UTC), but 40/0.2 um followers fall
+   below the 30 times ratio at slow_bcs and fast (27.5 and 29.2 with the
+   larger capacitor and the bootstrapped resistors, table above). Fix:
+   40/0.15 um followers and a 20.5 um capacitor.
+
+Offset bench on a checked operating point
+-----------------------------------------
+
+With the coupling capacitors the output's DC settles with the coupling time
+constant, 0.6 to 1.6 us over the corners (the coupling corner of the
+admittance run), so a transient of the old offset bench would need at least
+10 us to read it, and a failed operating point silently becomes a transient
+one that starts with the capacitors uncharged. The offset bench now reads
+the operating point and checks it before it prints a figure:
+
+- each follower gate within 0.1 mV of vbuf, since at a true operating point
+  the gate resistors carry only the gate current (about 11 uV of drop at tt);
+- the common mode of nodes A and B within 30 mV of vcm, since the CMFB holds
+  them there and a wrong state of a common-mode loop moves them;
+- the differential output over 10 to 20 ns of a transient started from the
+  operating point within 0.05 mV of it.
+
+A sample that fails a check prints no offset_mv, and the sign-off counts it as
+a run without a value. A sample takes 14 to 23 s, 561 s for the 30 locked
+samples of the development run of 00:38 UTC (from each run folder's deck to
+its log, with other runs sharing the machine), against 1,395 s for the
+transient bench on the extracted gm1 in the CPU table below.
 
 Layout generator traps
 ----------------------

@@ -48,15 +48,17 @@ class Values(unittest.TestCase):
     def test_table_names_its_run(self):
         figures = {"spec.step_smallest": 0.97, "spec.step_largest": 1.05, "spec.output_offset": 17.4}
         stamp = datetime.datetime(2026, 12, 24, 5, 0, tzinfo=datetime.timezone.utc)
-        text = datasheet.table(self.values, figures, 71069.0, stamp)
+        text = datasheet.table(self.values, figures, {"gm1": 71069.0, "bias": 7997.0}, stamp)
         self.assertIn("2026-12-24 05:00 UTC", text)
         self.assertIn("3 sigma 17.4", text)
         self.assertIn("71,069", text)
+        self.assertIn("bias area", text)
+        self.assertIn("7,997", text)
 
     def test_missing_statistic_fails(self):
         stamp = datetime.datetime(2026, 12, 24, 5, 0, tzinfo=datetime.timezone.utc)
         with self.assertRaises(SystemExit):
-            datasheet.table(self.values, {"spec.step_smallest": 0.97}, 71069.0, stamp)
+            datasheet.table(self.values, {"spec.step_smallest": 0.97}, {"gm1": 71069.0}, stamp)
 
     def test_missing_corner_fails(self):
         values = datasheet.read_values(os.path.join(CASES, "datasheet_values_no_thd_fast.csv"))

@@ -12,7 +12,7 @@ DATASHEET = os.path.join(ROOT, "doc", "datasheet.rst")
 BEGIN, END = ".. datasheet table begin", ".. datasheet table end"
 CORNERS = ("tt", "slow", "fast", "slow_bcs", "fast_wcs")
 
-TRANSISTORS = "transistors, gm1 extracted"
+TRANSISTORS = "transistors, gm1 and bias extracted"
 
 # row, parameter, condition, unit, source; rows judged at tt alone say so in the condition
 ROWS = [
@@ -97,7 +97,8 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(values, figures, area, stamp):
+def table(values, figures, areas, stamp):
+    """The electrical table; areas maps each drawn cell to its area from LVS, in um2."""
     lines = [
         BEGIN,
         "",
@@ -129,14 +130,17 @@ def table(values, figures, area, stamp):
         lines += [f"   * - {parameter}", f"     - {condition}, {statistic} {number(figures[key])}",
                   f"     - {number(least)}", "     -", f"     - {number(greatest)}", f"     - {unit}".rstrip(),
                   f"     - {TRANSISTORS}"]
+    for cell, area in areas.items():
+        lines += [
+            f"   * - {cell} area",
+            "     - from its LVS",
+            "     -",
+            f"     - {area:,.0f}",
+            "     -",
+            "     - um2",
+            f"     - {cell} layout",
+        ]
     lines += [
-        f"   * - gm1 area",
-        "     - from its LVS",
-        "     -",
-        f"     - {area:,.0f}",
-        "     -",
-        "     - um2",
-        "     - gm1 layout",
         "",
         END,
     ]
@@ -146,11 +150,14 @@ def table(values, figures, area, stamp):
 def main(argv):
     runs = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff")
     _, stamp, figures = verdict("biquad", runs)
-    _, _, gm1 = verdict("gm1", runs)
-    if "gm1.area_um2" not in gm1:
-        raise DatasheetError("datasheet: the gm1 report has no figure gm1.area_um2")
+    areas = {}
+    for cell in ("gm1", "bias"):
+        _, _, own = verdict(cell, runs)
+        if f"{cell}.area_um2" not in own:
+            raise DatasheetError(f"datasheet: the {cell} report has no figure {cell}.area_um2")
+        areas[cell] = float(own[f"{cell}.area_um2"])
     values = read_values(os.path.join(runs, "biquad", "spec", "values.csv"))
-    block = table(values, figures, float(gm1["gm1.area_um2"]), stamp)
+    block = table(values, figures, areas, stamp)
 
     text = open(DATASHEET).read()
     if BEGIN not in text or END not in text:

@@ -47,6 +47,25 @@ output, and the output's differential DC is the buffer's own offset.
 | biquad | cells/biquad.spice | inp inn outp outn g1b0..g1b3 g2b0..g2b3 vcm vdd vss |
 | top (tune_reg on standard cells and biquad) | cells/top.spice | inp inn outp outn clk rst_n load g1_in0..g1_in3 g2_in0..g2_in3 vcm vdd vss |
 
+The output common mode is vbuf plus the followers' |Vgs|, and the stage after
+the buffer sees it. It and the headroom of the followers' current sources at
+each corner, from the operating point of the admittance run (`make admittance`,
+runs/admittance.csv of 2026-12-25 00:36 UTC, buffer schematic, bias extracted);
+the last column is the current source's drain-source voltage at the peak of
+200 mVpp differential at the output:
+
+| corner | vbuf (V) | follower \|Vgs\| (V) | output common mode (V) | current source at the peak (V) |
+|---|---|---|---|---|
+| tt | 0.328 | 0.465 | 0.794 | 0.356 |
+| slow | 0.253 | 0.539 | 0.792 | 0.238 |
+| fast | 0.406 | 0.390 | 0.796 | 0.474 |
+| slow_bcs | 0.248 | 0.550 | 0.799 | 0.231 |
+| fast_wcs | 0.412 | 0.373 | 0.785 | 0.485 |
+| fast, 1.08 V | 0.310 | 0.387 | 0.697 | 0.333 |
+| fast, -40 C | 0.384 | 0.445 | 0.829 | 0.441 |
+| slow, 85 C | 0.277 | 0.488 | 0.765 | 0.265 |
+| slow, 1.32 V | 0.351 | 0.542 | 0.893 | 0.377 |
+
 ## Results
 
 <!-- results begin -->
