@@ -115,10 +115,19 @@ release of reset copies nothing until it has been seen low.
      - two clock periods
      - four clock periods
 
-After a code change, nodes A and B dip by 0.08 to 0.13 V in common mode while
-the newly enabled pair sources charge, and come back within 5 mV in 25 to 76
-ns, so allow about 100 ns before you rely on the output (retune runs in
-runs/retune_tt.txt and runs/retune_slow.txt).
+After a code change, nodes A and B dip by 0.09 to 0.13 V in common mode while
+the newly enabled pair sources charge, and come back within 5 mV in 25 to 81
+ns, so allow about 100 ns before you rely on the signal at the output. Node
+A's DC offset moves with the g1 word, and the buffer sees the move through its
+coupling capacitors, so the output's differential DC returns to the buffer's
+own offset with the coupling time constant, 0.6 to 1.6 us over the corners. In
+the retune runs (g1 0111 and g2 1000 to both 0000, one mismatch sample, no
+tone) the output departs by 9.3 to 11.1 mV and settles within 1 mV in 0.17 us
+at tt and 0.25 us at slow, and its common mode within 1 mV in 0.24 and 0.56 us
+(runs/retune_tt.txt and runs/retune_slow.txt of 2026-12-25). Node A's offset
+is 12.9 mV at 3 sigma (runs/offset_tt.txt), so a code change can step it by
+about that much, which takes up to 2.6 time constants, about 4 us at slow, to
+fall within 1 mV: read the output's DC no sooner.
 
 Operating conditions
 --------------------

@@ -1019,6 +1019,22 @@ Other rows of the same development runs, after the coupling: bandwidth_widest
 crossings 7.64 and 7.03 MHz; THD -50.29 dBc at slow (-51.6 before); the
 function row 19.44 dB at tt on the top cell (19.55 before).
 
+Settling after a code change. The retune run now also loads g1 0111 and g2
+1000 and then both words 0000 through the top cell's register, on mismatch
+seed 1 with no tone, and follows the output to 5.3 us. Node A's differential
+moves from -2.58 to -3.56 mV at tt and from -2.47 to -3.42 mV at slow; the
+output departs from its final value by 11.14 and 9.30 mV in the code change's
+common-mode kick and settles within 1 mV in 0.17 and 0.25 us, and the
+output's common mode within 1 mV in 0.24 and 0.56 us (``python3
+tools/retune.py --corner tt`` and ``--corner slow``, runs/retune_tt.txt and
+runs/retune_slow.txt of 2026-12-25 00:58 UTC, 645 s for each first transient).
+A larger step of node A, up to its 12.9 mV at 3 sigma, decays with the
+coupling time constant of 0.6 to 1.6 us and needs up to about 4 us at slow to
+fall within 1 mV; no bench reads DC after a load through tune_reg. With the
+coupling the code change dips nodes A and B by 110.5 and 134.4 mV at tt and
+86.8 and 122.2 mV at slow, against 108.1 and 132.5 mV at tt before (see
+'Common-mode kick at a code change').
+
 Failures met:
 
 1. With the gate resistors' bodies on the substrate, each rhigh body loaded

@@ -335,8 +335,14 @@ caught.
 load of 0111, a second load of 1000 copied at 304 ns), checks the register's
 bits before and after the copy, and records the common-mode excursion of
 nodes A and B and their settling time in runs/retune_tt.txt
-(runs/retune_slow.txt for the slow corner). `make offset` runs the offset bench over 200 mismatch samples at tt
-and records the 3 sigma offset and the spread in runs/offset_tt.txt.
+(runs/retune_slow.txt for the slow corner). A second run loads both words
+0000 on one mismatch sample and records node A's differential step and the
+output's differential and common-mode settling to 1 mV. `make offset` runs the offset bench over 200 mismatch samples at tt
+and records the 3 sigma offset and the spread of the output and of node A in
+runs/offset_tt.txt. `make admittance` runs the buffer's input admittance at
+node A from 25 to 110 MHz at the five corners and four crossings and records
+it, with the bandwidth it takes, the coupling corner, the loss, the noise of
+the gate resistors and the operating point, in runs/admittance.csv.
 
 ## Documents
 
