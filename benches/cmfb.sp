@@ -6,8 +6,10 @@ CMFB loop phase margin over all codes
 
 * Direct Newton from the guesses further down can take more than the default 100 iterations.
 * The default sparse solver: with KLU the first operating point on the extracted gm1 failed every
-* stepping and the transient fallback.
-.options itl1=200
+* stepping and the transient fallback. rshunt puts 1 pS on every node, because with the extracted
+* bias and the coupled buffer every stepping failed at slow and slow_bcs and each operating point
+* fell back to a transient one.
+.options itl1=200 rshunt=1e12
 
 * supply and bias
 vdd vdd 0 {vdd}

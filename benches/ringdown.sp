@@ -4,8 +4,10 @@ ringdown after an input pulse at g1 word 1111, g2 word 0000
 .include cells/biquad.spice
 .include benches/filter.spice
 .param g1w=15 g2w=0 width=5n
-* KLU gives the same figures as the default solver, most runs in about half the time
-.options method=gear reltol=1e-4 klu
+* KLU gives the same figures as the default solver, most runs in about half the time. rshunt puts
+* 1 pS on every node, because the operating point at fast, -40 C and 1.32 V otherwise needs the
+* transient fallback.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 vsp sp vcm dc 0 ac 0.5 pulse(0 10m 10n 0.2n 0.2n {width} 1)
 vsn sn vcm dc 0 ac -0.5 pulse(0 -10m 10n 0.2n 0.2n {width} 1)
 .save v(outp) v(outn)
