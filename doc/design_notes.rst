@@ -1053,6 +1053,21 @@ Failures met:
    below the 30 times ratio at slow_bcs and fast (27.5 and 29.2 with the
    larger capacitor and the bootstrapped resistors, table above). Fix:
    40/0.15 um followers and a 20.5 um capacitor.
+3. The first clean-clone run with the extracted bias and the coupled buffer
+   (``.ci/run`` of 2026-12-25 01:12 UTC) ran out of the sign-off's time at
+   the cmfb bench at slow and slow_bcs: every operating point went through
+   gmin and source stepping to the transient fallback, and the run took
+   30 min 53 s. The first operating point of that deck at slow converged
+   directly with the bias schematic and the coupled buffer, and with the
+   extracted bias and the buffer before the coupling, but not with both
+   (development runs of 01:45 UTC). Fix: rshunt=1e12 (1 pS on every node),
+   as the cmfb_gm1 bench already had. The whole deck then ran at slow in
+   7 min 34 s and at slow_bcs in 6 min 56 s with no stepping failure, and
+   least margins of 71.30 and 71.09 degrees (development runs of 01:52 UTC).
+   The ringdown bench's operating point at fast, -40 C and 1.32 V, which
+   also needed the transient fallback, gets the same option, and its decay
+   ratios do not move (0.5512, 1.3207 and 0.8922 at fast and its two cold
+   crossings, development run of 01:55 UTC).
 
 Offset bench on a checked operating point
 -----------------------------------------
