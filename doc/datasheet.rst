@@ -164,7 +164,7 @@ Electrical characteristics
 
 .. datasheet table begin
 
-From the run ``signoff run signoff/biquad.toml`` of 2026-12-24 17:58 UTC. Typical is the
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-25 02:23 UTC. Typical is the
 tt corner. The least and greatest are taken over the five corners, or over the
 mismatch samples where the condition names them. tools/datasheet.py writes this
 table from the run's values.
@@ -181,109 +181,109 @@ table from the run's values.
      - From
    * - centre frequency, lowest
      - g1 0000, g2 1000
-     - 14.68
-     - 16.96
-     - 19.67
+     - 14.66
+     - 16.94
+     - 19.65
      - MHz
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - centre frequency, highest
      - g1 1111, g2 1000
-     - 65.69
-     - 74.89
-     - 85.58
+     - 65.67
+     - 74.87
+     - 85.6
      - MHz
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - -3 dB bandwidth, narrowest
      - g1 word nearest 50 MHz, g2 0000
-     - 3.52
-     - 5.724
-     - 7.612
+     - 3.571
+     - 5.772
+     - 7.636
      - MHz
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - -3 dB bandwidth, widest
      - g1 word nearest 50 MHz, g2 1111
-     - 18.16
-     - 20.95
-     - 23.67
+     - 18.2
+     - 20.98
+     - 23.69
      - MHz
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - selectivity, f0 over f0/3 and 3 f0
      - equal tones, g2 1000, transient
-     - 18.48
-     - 19.55
-     - 20.54
+     - 18.38
+     - 19.44
+     - 20.44
      - dB
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - total harmonic distortion
      - 200 mVpp at f0, g2 1000
-     - -58.11
-     - -55.26
-     - -51.6
+     - -56.9
+     - -53.69
+     - -50.29
      - dBc
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - loop decay ratio after a pulse
      - g1 1111, g2 0000
-     - 0.0809
-     - 0.3138
-     - 1.617
+     - 0.079
+     - 0.3055
+     - 1.564
      -
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - CMFB phase margin, least
      - every code and transconductor
-     - 67.02
-     - 67.02
-     - 71.55
+     - 66.75
+     - 66.75
+     - 71.3
      - deg
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - bias start-up time
      - to 2 % of final current
-     - 0.3637
-     - 0.6341
-     - 1.227
+     - 0.355
+     - 0.615
+     - 1.225
      - us
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - supply power
      - both words 1111, tt only
      - 3.091
      - 3.091
      - 3.091
      - mW
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - output noise over the passband
      - g2 1000, tt only
-     - 294.5
-     - 294.5
-     - 294.5
+     - 282.7
+     - 282.7
+     - 282.7
      - uVrms
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - model f0 error, largest
      - all g1 words, g2 1000
-     - 0.217
-     - 0.2712
-     - 0.5595
+     - 0.2092
+     - 0.2589
+     - 0.5296
      - %
      - model against transistors
    * - f0 step over its ideal step, smallest
-     - 10 mismatch samples at tt, least 0.9713
-     - 0.9713
+     - 10 mismatch samples at tt, least 0.9695
+     - 0.9695
      -
-     - 0.9768
+     - 0.9774
      -
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - f0 step over its ideal step, largest
      - 10 mismatch samples at tt, greatest 1.04
-     - 1.034
+     - 1.03
      -
      - 1.04
      -
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - differential output offset
-     - both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma, 3 sigma 15.42
-     - -14.72
+     - both words 0000, 30 mismatch samples at tt, least and greatest are the mean less and plus 3 sigma, 3 sigma -5.257
+     - -5.257
      -
-     - 15.42
+     - 5.175
      - mV
-     - transistors, gm1 extracted
+     - transistors, gm1 and bias extracted
    * - gm1 area
      - from its LVS
      -
@@ -291,13 +291,25 @@ table from the run's values.
      -
      - um2
      - gm1 layout
+   * - bias area
+     - from its LVS
+     -
+     - 7,997
+     -
+     - um2
+     - bias layout
 
 .. datasheet table end
+
+Over 200 mismatch samples at tt the output offset is 4.93 mV at 3 sigma about
+a mean of -0.02 mV, with no sample beyond 5 mV, and node A's own offset, which
+the coupling capacitors keep from the output, is 12.90 mV (runs/offset_tt.txt,
+``make offset`` of 2026-12-25 00:54 UTC).
 
 Curves
 ------
 
-Every curve is on transistors with the extracted gm1, unless it says model,
+Every curve is on transistors with the extracted gm1 and bias, unless it says model,
 and is drawn by the script named from the record of the same name in runs/,
 whose header gives the command and the time of the run.
 
@@ -332,8 +344,9 @@ typical, slow and fast (tools/bandwidth_curve.py, run of 17:11 UTC).
    :width: 480
 
 THD against the differential output swing at f0 and g2 1000, at typical and
-slow (tools/thd_curve.py, run of 16:59 UTC). At about 200 mVpp it is -55.2 dBc
-at typical and -51.5 dBc at slow.
+slow (tools/thd_curve.py, run of 2026-12-25 00:54 UTC). At about 200 mVpp it is
+-53.6 dBc at typical and -50.4 dBc at slow, and above about 240 mVpp the second
+harmonic leads at slow.
 
 .. image:: thd_swing.png
    :width: 480
@@ -379,7 +392,8 @@ joined to the filter in a layout.
 Known limits
 ------------
 
-The rows below are missed in the named run and stand open. Read them before you
+The rows below are missed in the clean-clone run of 2026-12-25 02:02 UTC
+(the run of the electrical table) and stand open. Read them before you
 use the filter at its extremes.
 
 .. list-table::
@@ -391,9 +405,6 @@ use the filter at its extremes.
    * - loop decay ratio at g1 1111, g2 0000
      - fast and slow_bcs corners, fast at -40 C
      - the top g1 words ring at the narrowest bandwidths. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain of 1.8 to 5.8 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there
-   * - output offset at 3 sigma
-     - tt, 30 mismatch samples
-     - allow about 17 mV of differential offset at the output
    * - output noise over the passband (stretch)
      - tt
-     - about 290 uVrms against the 250 uVrms aimed for
+     - about 283 uVrms against the 250 uVrms aimed for

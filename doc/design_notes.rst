@@ -1548,7 +1548,12 @@ the cores). The third is the clean-clone run of ``.ci/run`` of 2026-12-24
 06:51 UTC, with the transient and AC benches solved by KLU, the function
 bench on the top cell, the model bench and the three planted faults (27 min
 3 s, 9,966 CPU seconds by ``time``), its seconds taken from the run folders'
-file times in the same way.
+file times in the same way. The fourth is the clean-clone run of ``.ci/run``
+of 2026-12-25 02:02 UTC, with the coupled buffer, the extracted bias, the
+offset bench on an operating point and the bias configuration running beside
+the other two (21 min 6 s, 8,336 CPU seconds by ``time``). In the fourth run
+the model's seconds add up its five corner folders, and the flow's and the
+logic bench's were not read.
 
 .. list-table::
    :header-rows: 1
@@ -1558,91 +1563,115 @@ file times in the same way.
      - Seconds, schematic
      - Seconds, extracted gm1
      - Seconds, extracted gm1, KLU
+     - Seconds, coupled buffer and extracted bias
    * - offset (30 samples at tt)
      - 30
      - 1,108
      - 2,036
      - 1,395
+     - 485 (operating point)
    * - steps (10 samples at tt)
      - 10
      - 1,006
      - 2,028
      - 1,331
+     - 1,134
    * - function (on the top cell in the third)
      - 5
      - 963
      - 1,354
      - 1,044
+     - 940
    * - cmfb
      - 5
      - 932
      - 2,163
      - 2,360
+     - 2,407
    * - distortion
      - 5
      - 797
      - 1,647
      - 1,020
+     - 973
    * - ringdown
      - 5 / 7 / 7
      - 426
      - 833
      - 584
+     - 545
    * - bandwidth
      - 5 / 8 / 8
      - 291
      - 959
      - 474
+     - 397
    * - tuning
      - 5
      - 132
      - 422
      - 238
+     - 209
    * - noise (tt)
      - 1
      - 71
      - 100
      - 65
+     - 67
    * - power (tt)
      - 1
      - 21
      - 44
      - 22
+     - 27
    * - startup
      - 5
      - 5
      - 5
      - 5
+     - 7
    * - model
      - none / none / 5
      - none
      - none
      - 652
+     - 540
    * - flow
      - none / 1 / 1
      - none
      - 56
      - 55
+     - not read
    * - logic
      - none / 1 / 1
      - none
      - 0 (Icarus)
      - 0 (Icarus)
+     - not read
    * - cmfb_gm1 (gm1's configuration)
      - none / 5 / 5
      - none
      - 1,474
      - 1,201
+     - 1,140
    * - planted faults (three in the third run)
      - not counted / not counted / 17
      - not counted
      - not counted
      - 598
+     - about 540 (five)
+   * - startup of the bias (bias configuration, fourth run only)
+     - 5
+     - none
+     - none
+     - none
+     - 22
    * - all
      - 77 / 89 / 111
      - 5,752
      - 13,120
      - 11,044
+     - 9,433 and the flow
 
 On the extracted gm1 a run of the filter takes about twice as long as on the
 schematic, even with the fingers merged: the extraction adds 3,473 wiring
@@ -1661,3 +1690,10 @@ cmc devices and the slow CMFB mirror, took 29 min 9 s and 11,066 CPU seconds
 little to every operating point of the cmfb bench (441 to 553 CPU seconds a
 corner in the development runs of 15:24 to 15:57 UTC, 2,568 in all against
 2,360), so the cmfb and cmfb_gm1 benches remain the first to shorten.
+
+In the fourth run the offset bench fell from 1,395 to 485 seconds, because it
+reads an operating point instead of a transient, and the bias configuration
+added 22 seconds of start-up runs, DRC, LVS and its planted fault. The cmfb
+bench at slow and slow_bcs took 7 min 34 s and 6 min 56 s once its operating
+points converged directly (see 'Coupled buffer'), and the cmfb bench is again
+the longest of the filter's benches.

@@ -69,46 +69,52 @@ the last column is the current source's drain-source voltage at the peak of
 ## Results
 
 <!-- results begin -->
-The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-24 17:58 UTC (verdict SIGNOFF OPEN) and `signoff run signoff/gm1.toml` of 2026-12-24 17:40 UTC (verdict SIGNOFF OPEN), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances are the extracted layout (Magic's netlist with its fingers merged), while bias, buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 extracted with the bias schematic. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
+The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-25 02:23 UTC (verdict SIGNOFF OPEN), `signoff run signoff/gm1.toml` of 2026-12-25 02:11 UTC (verdict SIGNOFF PASS) and `signoff run signoff/bias.toml` of 2026-12-25 02:03 UTC (verdict SIGNOFF PASS), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances and the bias are the extracted layouts (Magic's netlists with their fingers merged), while the buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 and the bias extracted, and the bias's own row runs the bias extracted. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
 
 The filter, signoff/biquad.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| centre frequency at g1 word 0000, g2 word 1000 | at most 25 | 19.667 | MHz | fast | 14.682 | 19.667 | met on the schematic |
-| centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 65.691 | MHz | slow | 65.691 | 85.582 | met on the schematic |
-| smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9713 |  | tt sample 5 | 0.9713 | 0.9768 | met on the schematic |
-| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0404 |  | tt sample 5 | 1.0335 | 1.0404 | met on the schematic |
-| -3 dB bandwidth at g2 word 0000 | at most 8 | 7.6122 | MHz | fast_wcs | 3.5198 | 7.6122 | met on the schematic |
-| -3 dB bandwidth at g2 word 1111 | at least 18 | 18.16 | MHz | slow | 18.16 | 23.672 | met on the schematic |
-| total harmonic distortion at the buffer output | at most -35 | -51.6 | dBc | slow | -58.11 | -51.6 | met on the schematic |
-| total harmonic distortion at the buffer output | at most -40 | -51.6 | dBc | slow | -58.11 | -51.6 | met on the schematic (stretch) |
-| differential DC offset at the buffer output | at least -15, at most 15 | 15.42 | mV | tt, 3sigma of 30 samples | -14.725 | 15.42 | missed on the schematic |
-| least CMFB loop phase margin over all codes and transconductors | at least 55 | 67.022 | deg | tt | 67.022 | 71.546 | met on the schematic |
+| centre frequency at g1 word 0000, g2 word 1000 | at most 25 | 19.653 | MHz | fast | 14.665 | 19.653 | met on the schematic |
+| centre frequency at g1 word 1111, g2 word 1000 | at least 60 | 65.667 | MHz | slow | 65.667 | 85.599 | met on the schematic |
+| smallest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at least 0.5 | 0.9695 |  | tt sample 9 | 0.9695 | 0.9774 | met on the schematic |
+| largest of the 15 f0 steps over its ideal step, all g1 words, g2 word 1000 | at most 1.5 | 1.0399 |  | tt sample 9 | 1.0304 | 1.0399 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000 | at most 8 | 7.6358 | MHz | fast_wcs | 3.5711 | 7.6358 | met on the schematic |
+| -3 dB bandwidth at g2 word 1111 | at least 18 | 18.202 | MHz | slow | 18.202 | 23.689 | met on the schematic |
+| total harmonic distortion at the buffer output | at most -35 | -50.29 | dBc | slow | -56.9 | -50.29 | met on the schematic |
+| total harmonic distortion at the buffer output | at most -40 | -50.29 | dBc | slow | -56.9 | -50.29 | met on the schematic (stretch) |
+| differential DC offset at the buffer output | at least -15, at most 15 | -5.2571 | mV | tt, 3sigma of 30 samples | -5.2571 | 5.1754 | met on the schematic |
+| least CMFB loop phase margin over all codes and transconductors | at least 55 | 66.745 | deg | tt | 66.745 | 71.297 | met on the schematic |
 | supply power of the whole filter, from a transient | at most 4 | 3.0913 | mW | tt | 3.0913 | 3.0913 | met on the schematic |
-| differential output noise integrated over the -3 dB passband | at most 250 | 294.51 | uVrms | tt | 294.51 | 294.51 | missed on the schematic (stretch) |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 19.55 | dB | tt | 19.55 | 19.55 | met on the schematic |
-| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 18.48 | dB | fast | 18.48 | 20.54 | met on the schematic |
-| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000 | at most 0.5 | 1.617 |  | slow_bcs | 0.0809 | 1.617 | missed on the schematic |
-| time from the end of the supply ramp until the bias current is within 2 % of its final value, from zero | at most 5 | 1.2271 | us | slow | 0.36366 | 1.2271 | met on the schematic |
-| largest f0 error of the model against transistors over all g1 words, g2 word 1000 | at most 3 | 0.5595 | % | slow_bcs | 0.217 | 0.5595 | met on the schematic |
+| differential output noise integrated over the -3 dB passband | at most 250 | 282.73 | uVrms | tt | 282.73 | 282.73 | missed on the schematic (stretch) |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 19.44 | dB | tt | 19.44 | 19.44 | met on the schematic |
+| output at f0 over the larger output at f0/3 and 3 f0, equal input tones, transient | at least 12 | 18.38 | dB | fast | 18.38 | 20.44 | met on the schematic |
+| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000 | at most 0.5 | 1.5642 |  | slow_bcs | 0.079 | 1.5642 | missed on the schematic |
+| time from the end of the supply ramp until the bias current is within 2 % of its final value, from zero | at most 5 | 1.225 | us | slow | 0.355 | 1.225 | met |
+| largest f0 error of the model against transistors over all g1 words, g2 word 1000 | at most 3 | 0.5296 | % | slow_bcs | 0.2092 | 0.5296 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners | at least 0 | 18.571 | ns | tt | 18.571 | 18.571 | met |
 | worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.1482 | ns | tt | 0.1482 | 0.1482 | met |
 | detailed-route DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| -3 dB bandwidth at g2 word 0000, slow corner at 85 C | at most 8 | 6.9202 | MHz | slow temp=85 | 6.9202 | 6.9202 | met on the schematic |
-| -3 dB bandwidth at g2 word 0000, fast corner at 1.08 V | at most 8 | 6.2942 | MHz | fast vdd=1.08 | 6.2942 | 6.2942 | met on the schematic |
-| -3 dB bandwidth at g2 word 0000, slow corner at 1.32 V | at most 8 | 6.4341 | MHz | slow vdd=1.32 | 6.4341 | 6.4341 | met on the schematic |
-| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000, fast corner at -40 C | at most 0.5 | 1.3615 |  | fast temp=-40 vdd=1.08 | 0.9189 | 1.3615 | missed on the schematic |
+| -3 dB bandwidth at g2 word 0000, slow corner at 85 C | at most 8 | 6.9726 | MHz | slow temp=85 | 6.9726 | 6.9726 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000, fast corner at 1.08 V | at most 8 | 6.3134 | MHz | fast vdd=1.08 | 6.3134 | 6.3134 | met on the schematic |
+| -3 dB bandwidth at g2 word 0000, slow corner at 1.32 V | at most 8 | 6.4726 | MHz | slow vdd=1.32 | 6.4726 | 6.4726 | met on the schematic |
+| later over earlier output swing after an input pulse, g1 word 1111, g2 word 0000, fast corner at -40 C | at most 0.5 | 1.3207 |  | fast temp=-40 vdd=1.08 | 0.8922 | 1.3207 | missed on the schematic |
 
 gm1 alone, signoff/gm1.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least CMFB loop phase margin of the drawn gm1 over every g1 word, extracted | at least 55 | 80.028 | deg | tt | 80.028 | 86.076 | met on the schematic |
+| least CMFB loop phase margin of the drawn gm1 over every g1 word, extracted | at least 55 | 79.508 | deg | tt | 79.508 | 85.428 | met |
 
-Area of the drawn gm1 from the LVS of the same run (gm1.area_um2): 75,727 um2.
+The bias alone, signoff/bias.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time from the end of the supply ramp until the bias current of the drawn bias is within 2 % of its final value, from zero, extracted | at most 5 | 1.2225 | us | slow | 0.355 | 1.2225 | met |
+
+Areas of the drawn cells from the LVS of the same runs: gm1 75,727 um2 (gm1.area_um2), bias 7,997 um2 (bias.area_um2).
 <!-- results end -->
 
 ## Getting started
@@ -323,11 +329,12 @@ To run the tests, run
 which builds and extracts the layout, builds the top cell's register, runs
 the unit tests of the measurement scripts, of the placement check and of the
 extraction and netlist tools, an operating point of the whole filter, and then
-`signoff run` on signoff/biquad.toml and signoff/gm1.toml at the five locked
-corners, and prints signoff/pending. The clean-clone run of .ci/run of
-2026-12-24 17:29 UTC, with an empty HOME on this machine's 8 cores, took
-29 min 9 s and 11,066 CPU seconds (``time``), passed its 221 unit tests, and
-ended with SIGNOFF OPEN for both configurations; every planted fault was
+`signoff run` on signoff/biquad.toml, signoff/gm1.toml and signoff/bias.toml
+at the five locked corners, and prints signoff/pending. The clean-clone run of
+.ci/run of 2026-12-25 02:02 UTC, with an empty HOME on this machine's 8 cores,
+took 21 min 6 s and 8,336 CPU seconds (``time``), passed its 259 unit tests,
+and ended with SIGNOFF OPEN for the filter (only the rows in signoff/pending
+open) and SIGNOFF PASS for gm1 and for the bias; every planted fault was
 caught.
 
 `make retune CORNER=tt` changes both words from 0111 to 1000 under a running
