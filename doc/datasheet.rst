@@ -314,31 +314,33 @@ and is drawn by the script named from the record of the same name in runs/,
 whose header gives the command and the time of the run.
 
 The response over the g1 words at g2 1000 and typical (tools/response.py, run
-of 2026-12-24 17:21 UTC). The peak moves from 16.96 to 74.86 MHz with a gain of
--1.97 to -0.70 dB.
+of 2026-12-25 02:46 UTC). The peak moves from 16.94 to 74.84 MHz with a gain of
+-2.28 to -1.11 dB.
 
 .. image:: response_g1_tt.png
    :width: 480
 
 The response over the g2 words at g1 1001, the word nearest 50 MHz at typical
-(tools/response_g2.py, run of 17:23 UTC). The -3 dB bandwidth runs from 5.71
-to 20.94 MHz while the peak stays put.
+(tools/response_g2.py, run of 2026-12-25 02:48 UTC). The -3 dB bandwidth runs
+from 5.75 to 20.98 MHz while the peak stays within 0.4 MHz.
 
 .. image:: response_g2_tt.png
    :width: 480
 
 f0 against the g1 word at the five corners, solid from the transistors
-(tools/f0_curve.py, run of 16:59 UTC) and dashed from the model
-(runs/model_f0.csv, ``make model-codes``). Here f0 is the falling phase zero
-of the output, which lies below the response peak at the lowest g1 words,
-where Q is low, by up to 7 % at typical. The model is within 0.66 % of the
-transistors at every word and corner.
+(tools/f0_curve.py, run of 2026-12-25 02:31 UTC) and dashed from the model
+(runs/model_f0.csv, ``make model-codes`` of 2026-12-24 17:16 UTC, on the
+circuit before the coupled buffer). Here f0 is the falling phase zero of the
+output, which lies below the response peak at the lowest g1 words, where Q is
+low, by up to 7 % at typical. That model record is within 0.73 % of these
+transistor runs at every word and corner, and the sign-off's model bench on
+the present circuit within 0.53 %.
 
 .. image:: f0_g1.png
    :width: 480
 
 The -3 dB bandwidth against the g2 word at the g1 word nearest 50 MHz, at
-typical, slow and fast (tools/bandwidth_curve.py, run of 17:11 UTC).
+typical, slow and fast (tools/bandwidth_curve.py, run of 2026-12-25 02:39 UTC).
 
 .. image:: bandwidth_g2.png
    :width: 480
@@ -352,14 +354,15 @@ harmonic leads at slow.
    :width: 480
 
 The output noise density at the 50 MHz word, g2 1000 and typical
-(tools/noise_curve.py, run of 17:26 UTC): 89.0 nV per root hertz at f0 and
-294.2 uVrms over the -3 dB passband.
+(tools/noise_curve.py, run of 2026-12-25 03:03 UTC): 85.3 nV per root hertz at
+f0 and 282.4 uVrms over the -3 dB passband.
 
 .. image:: noise_tt.png
    :width: 480
 
 The tuning steps from the model over 10,000 mismatch draws of the 38 g1 units
-at typical (``make model-steps``, runs/model_steps.txt of 17:19 UTC). Every step stays
+at typical (``make model-steps``, runs/model_steps.txt of 2026-12-24 17:19 UTC,
+on the circuit before the coupled buffer, which the steps do not see). Every step stays
 within 0.91 to 1.08 times its ideal step, against the 0.5 to 1.5 allowed.
 
 .. image:: model_steps.png

@@ -59,8 +59,8 @@ echo "$word $flow $fhigh $&total" > bench.txt
 .endc
 """
 
-# differential output noise over the passband at tt in the sign-off run of 2026-12-24 01:35 UTC
-SIGNOFF_UVRMS = 289.72
+# differential output noise over the passband at tt in the clean-clone sign-off run of 2026-12-25 02:02 UTC
+SIGNOFF_UVRMS = 282.73
 
 
 def main():
