@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CURVES := curve-thd curve-f0 curve-bandwidth curve-response curve-response-g2 curve-noise
 
 .PHONY: all check test netlist signoff response retune offset admittance curves $(CURVES) layout extract top clean \
-	model-codes model-steps model-noise
+	model-codes model-steps model-noise model-map decomposition loop-benches
 
 all: layout extract top netlist test
 
@@ -101,6 +101,32 @@ model-steps:
 
 model-noise:
 	$(PYTHON) model/records.py noise
+
+# decay ratio and both bandwidths over every code pair, and each row's phase limit, at the five
+# corners and four crossings, with the buffer from the admittance run and the ringdown bench beside it
+model-map:
+	$(PYTHON) model/records.py map
+
+# lag, lead, buffer and loss of the loop at 50 MHz at the five corners and four crossings, with the
+# decay ratio and bandwidths that they predict against the model and the benches
+decomposition: extract
+	$(PYTHON) tools/decomposition.py
+
+# ringdown and bandwidth benches at the corners and crossings, one sign-off run at a time, recorded in
+# runs/loop_benches.csv. A run at one supply (--at) runs each bench's crossing rows only at that
+# supply, which keeps it to two ngspice processes.
+LOOP_RUNS := ringdown:tt:vdd=1.2 ringdown:slow:vdd=1.08 ringdown:fast:vdd=1.32 ringdown:fast:vdd=1.08 \
+	ringdown:slow_bcs:vdd=1.08 ringdown:fast_wcs:vdd=1.32 ringdown:slow:vdd=1.32 \
+	bandwidth:tt:vdd=1.2 bandwidth:slow:vdd=1.08 bandwidth:slow:vdd=1.32 bandwidth:fast:vdd=1.32 \
+	bandwidth:fast:vdd=1.08 bandwidth:slow_bcs:vdd=1.08 bandwidth:fast_wcs:vdd=1.32
+loop-benches: extract
+	for run in $(LOOP_RUNS); do \
+		set -- $$(echo $$run | tr ':' ' '); \
+		$(SIGNOFF) sim $(CONFIG) $$1 --corner $$2 --at $$3 --out build/signoff/dev.$$1.$$2.$$(echo $$3 | tr '=' '_') \
+			> build/signoff/dev.$$1.$$2.$$(echo $$3 | tr "=" "_").log 2>&1; \
+		test -s build/signoff/dev.$$1.$$2.$$(echo $$3 | tr '=' '_')/spec/values.csv || exit 1; \
+	done
+	$(PYTHON) tools/loop_benches.py $(foreach run,$(LOOP_RUNS),build/signoff/dev.$(word 1,$(subst :, ,$(run))).$(word 2,$(subst :, ,$(run))).$(subst =,_,$(word 3,$(subst :, ,$(run)))))
 
 clean:
 	rm -rf build

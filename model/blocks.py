@@ -276,3 +276,48 @@ def load_noise(folder, temperature):
         "buffer_output": density["buffer_output"],
         "kelvin": temperature + 273.15,
     }
+
+
+# folding nodes of gm1's bit 0 unit, the only unit whose nets keep their schematic names in the extraction
+FOLD_NETS = ("xunits_xb0u1_fn", "xunits_xb0u1_fp")
+
+
+def fold_deck(header, netlist, root, nets=FOLD_NETS):
+    """Output current of gm1 at word 1111 per differential current injected at one unit's folding nodes.
+
+    Inputs and outputs are held at vcm, so the record is the folding node's own transfer, the part
+    of the unit's transconductance that follows the pair.
+    """
+    first, second = nets
+    return preamble("model folding node", header, netlist, root) + f""".options method=gear reltol=1e-4 klu
+vdd vdd 0 {{vdd}}
+.param acf=0
+{transconductor("fold", "gm1", 15)}
+* injection at the folding nodes
+ifold1 0 fold1 dc 0 ac {{acf}}
+ifold2 0 fold2 dc 0 ac {{-acf}}
+rfold1 fold1 xfold.{first} 1e-3
+rfold2 fold2 xfold.{second} 1e-3
+
+.control
+set num_threads=1
+alterparam acf=0.5
+reset
+ac {SWEEP}
+let fold = (i(vfoldon) - i(vfoldop))
+wrdata fold.txt fold
+echo "model folding node done"
+.endc
+.end
+"""
+
+
+def nets_present(netlist, nets):
+    """Whether every named net appears in a netlist file, so an injection does not make a new floating node."""
+    if not os.path.isfile(netlist):
+        raise ModelError(f"no netlist {netlist}")
+    with open(netlist) as handle:
+        words = set(handle.read().split())
+    missing = [net for net in nets if net not in words]
+    if missing:
+        raise ModelError(f"{netlist} has no net {', '.join(missing)}")

@@ -4,7 +4,9 @@ import argparse
 import csv
 import datetime
 import os
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -12,8 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import admittance  # noqa: E402
 import spice  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, loop  # noqa: E402
 from model.bench import simulate  # noqa: E402
 from model.biquad import ModelError, half_power_edges, step_ratios  # noqa: E402
 
@@ -58,6 +61,55 @@ def corner_files(corner, folder, mismatch=False):
         handle.write("".join(f".include {ROOT}/cells/{leaf}.spice\n" for leaf in LEAVES))
         handle.write(f".include {spice.GM1}\n.include {spice.BIAS}\n")
     return header, netlist
+
+
+def condition_files(name, folder):
+    """Header and leaf netlist of a locked corner or a crossing, in an emptied folder."""
+    spice.fresh(folder)
+    try:
+        text = admittance.header(name)
+    except admittance.RecordError as error:
+        raise RecordError(f"records: {error}")
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(text)
+    for block, path in (("gm1", spice.GM1), ("bias", spice.BIAS)):
+        if not os.path.isfile(path):
+            raise RecordError(f"records: no extracted {block} at {path}; run make extract")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write("".join(f".include {ROOT}/cells/{leaf}.spice\n" for leaf in LEAVES))
+        handle.write(f".include {spice.GM1}\n.include {spice.BIAS}\n")
+    return header, netlist
+
+
+def slug(name):
+    return name.replace(" ", "_").replace("=", "")
+
+
+def characterise_condition(name, build, buffers, fold=None):
+    """The model at a locked corner or a crossing, its buffer taken from the admittance run.
+
+    fold names two folding nodes of a unit in the extracted gm1, whose transfer is run too and
+    returned beside the model.
+    """
+    folder = os.path.join(build, slug(name))
+    header, netlist = condition_files(name, folder)
+    run_deck(folder, "blocks", blocks.deck(header, netlist, ROOT))
+    if fold:
+        try:
+            blocks.nets_present(spice.GM1, fold)
+        except ModelError as error:
+            raise RecordError(f"records: {error}")
+        run_deck(folder, "fold", blocks.fold_deck(header, netlist, ROOT, fold))
+    if name not in buffers:
+        raise RecordError(f"records: the admittance run has no corner {name}; run make admittance")
+    try:
+        model = loop.with_buffer(blocks.load(folder), *buffers[name])
+        transfer = blocks.read_record(os.path.join(folder, "fold.txt")) if fold else None
+    except ModelError as error:
+        raise RecordError(f"records: {name}: {error}")
+    return model, transfer
 
 
 def characterise(corner):
@@ -112,6 +164,86 @@ def codes(corners):
             if g2 == G2_WORD:
                 writer.writerow([corner, f"{g1:04b}", f"{f0 / 1e6:.3f}"])
     print(f"records: f0 at g2 {G2_WORD:04b} in {path}")
+
+
+def code_map(names, bench_record):
+    """Decay ratio and both bandwidths of all 256 code pairs, and each row's phase limit, at every corner."""
+    import loop_benches
+    try:
+        buffers, buffer_run = admittance.read()
+        bench = loop_benches.read(bench_record)
+    except (admittance.RecordError, loop_benches.BenchError) as error:
+        raise RecordError(f"records: {error}")
+    started = datetime.datetime.now(datetime.timezone.utc)
+    clock = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    pairs, rows = [], []
+    for name in names:
+        model, _ = characterise_condition(name, os.path.join(BUILD, "map"), buffers)
+        try:
+            for g1 in range(16):
+                for g2 in range(16):
+                    f0, width, ratio = loop.ring(model, g1, g2)
+                    pairs.append((name, g1, g2, f0, width, ratio))
+            word = loop.word_nearest(model)
+            present = loop.terms(model, loop.REFERENCE_HZ, *loop.DECAY_CODE)
+            limits = loop.phase_limits(model, word)
+        except ModelError as error:
+            raise RecordError(f"records: {name}: {error}")
+        net = (present["net_int"] + present["net_fb"]) / 2
+        table = {(g1, g2): (width, ratio) for corner, g1, g2, _, width, ratio in pairs if corner == name}
+        ringing = sum(ratio > loop.DECAY_LIMIT for _, ratio in table.values())
+        measured = bench.get((name, "decay_ratio"))
+        row = {"corner": name, "word": word, "net": net,
+               "decay_ratio": table[loop.DECAY_CODE][1], "bench": None if measured is None else measured[0],
+               "narrowest": table[(word, loop.NARROW_G2)][0], "widest": table[(word, loop.WIDE_G2)][0],
+               "decay_limit": net + limits["decay_ratio"], "narrowest_limit": net + limits["narrowest"],
+               "widest_limit": net + limits["widest"], "ringing": ringing}
+        rows.append(row)
+        print(f"records: {name}: decay ratio at 1111/0000 {row['decay_ratio']:.3f} (bench "
+              f"{'not run' if row['bench'] is None else format(row['bench'], '.3f')}), word {word:04b} bandwidth "
+              f"{row['narrowest'] / 1e6:.3f} to {row['widest'] / 1e6:.3f} MHz, {ringing} pairs above "
+              f"{loop.DECAY_LIMIT}; net phase {net * 1e3:+.1f} mrad, allowed from {row['decay_limit'] * 1e3:+.1f} "
+              f"(decay) and {row['widest_limit'] * 1e3:+.1f} (widest) to {row['narrowest_limit'] * 1e3:+.1f} (narrowest)",
+              flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice = usage.ru_utime - before.ru_utime + usage.ru_stime - before.ru_stime
+    python = time.process_time() - clock
+
+    heading = stamp("make model-map (model/records.py map)") + [
+        f"# CPU: ngspice {ngspice:.0f} s, model {python:.0f} s",
+        "# corners: " + ", ".join(admittance.describe(name) for name in names),
+        f"# buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv), "
+        f"bench decay ratios from {os.path.relpath(bench_record, ROOT)}",
+    ]
+    path = os.path.join(RUNS, "model_map.csv")
+    with open(path, "w", newline="") as handle:
+        handle.write("\n".join(heading) + "\n")
+        handle.write("# decay ratio: later over earlier swing seven periods apart, from the -3 dB bandwidth, "
+                     "above 1 where the pole pair lies in the right half-plane\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "g1 word", "g2 word", "f0 MHz", "bandwidth MHz", "decay ratio"])
+        for name, g1, g2, f0, width, ratio in pairs:
+            writer.writerow([name, f"{g1:04b}", f"{g2:04b}", f"{f0 / 1e6:.3f}", f"{width / 1e6:.3f}", f"{ratio:.4f}"])
+    print(f"records: {len(pairs)} code pairs in {path}")
+
+    path = os.path.join(RUNS, "model_map_limits.csv")
+    with open(path, "w", newline="") as handle:
+        handle.write("\n".join(heading) + "\n")
+        handle.write("# net phase: mean of both integrators' lead minus lag at 50 MHz (mrad); each limit is the mean net "
+                     "phase at which its row meets its limit with the same phase added to both integrators, "
+                     "scaled with frequency; decay and widest are least values, narrowest a greatest value\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "g1 word nearest 50 MHz", "decay ratio model", "decay ratio bench",
+                         "narrowest MHz", "widest MHz", "pairs above 0.5", "net phase mrad", "decay limit mrad",
+                         "widest limit mrad", "narrowest limit mrad"])
+        for row in rows:
+            writer.writerow([row["corner"], f"{row['word']:04b}", f"{row['decay_ratio']:.4f}",
+                             "not run" if row["bench"] is None else f"{row['bench']:.4f}",
+                             f"{row['narrowest'] / 1e6:.3f}", f"{row['widest'] / 1e6:.3f}", row["ringing"],
+                             f"{row['net'] * 1e3:.2f}", f"{row['decay_limit'] * 1e3:.2f}",
+                             f"{row['widest_limit'] * 1e3:.2f}", f"{row['narrowest_limit'] * 1e3:.2f}"])
+    print(f"records: limits and the ringdown comparison in {path}; CPU ngspice {ngspice:.0f} s, model {python:.0f} s")
 
 
 def unit_deck(header, units):
@@ -309,6 +441,9 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("codes", help="all 256 code pairs at each corner")
     command.add_argument("--corner", action="append", choices=sorted(spice.CORNERS))
+    command = commands.add_parser("map", help="decay ratio, bandwidth and phase limits at the corners and crossings")
+    command.add_argument("--corner", action="append", choices=admittance.CORNERS)
+    command.add_argument("--benches", default=os.path.join(RUNS, "loop_benches.csv"))
     command = commands.add_parser("steps", help="tuning steps over mismatch draws at tt")
     command.add_argument("--draws", type=int, default=10000)
     command.add_argument("--seed", type=int, default=1)
@@ -323,6 +458,8 @@ def main():
 
     if options.command == "codes":
         codes(options.corner or list(spice.CORNERS))
+    elif options.command == "map":
+        code_map(options.corner or admittance.CORNERS, options.benches)
     elif options.command == "steps":
         steps(options.draws, options.seed)
     elif options.command == "plot-steps":
