@@ -1391,6 +1391,374 @@ model's output noise at the word nearest 50 MHz is 295.1 uVrms against the
 noise bench's 289.7 uVrms, and varies from 294.8 to 303.6 uVrms over the g1
 words (runs/model_noise_tt.csv of 17:21 UTC).
 
+Phase of the loop by term
+-------------------------
+
+The loop's damping at g1 1111, g2 0000 is the sum of a few terms, and
+``make decomposition`` (tools/decomposition.py) states each of them at 50 MHz
+at the five locked corners and the four crossings, from short AC runs on the
+extracted gm1 and bias. It runs the model's block deck at each corner, which
+gives gm1, gm2, the C1 and C2 networks and the buffer, and one more deck that
+injects a differential current at the folding nodes of gm1's bit 0 unit
+(xunits_xb0u1_fn and xunits_xb0u1_fp, the only unit nets that keep their
+schematic names in the extraction, and ``--fold`` names others) with gm1's inputs
+and outputs held. The buffer's admittance is taken from the admittance run
+(runs/admittance.csv), which must agree with the block run at both ends of its
+band. The terms are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - How it is taken
+   * - Unit lag
+     - phase of one switched unit's share of gm1 (word 1111 less word 0000,
+       over 15) against its sign at 2 MHz
+   * - Folding node
+     - phase of gm1's output current per current injected at the folding nodes
+   * - Pair
+     - unit lag less the folding node's
+   * - Lead of C1, C2
+     - real over imaginary part of node A's (node B's) network, each over the
+       whole capacitance of its node, so the parasitics' share is counted
+   * - Reverse lead
+     - phase of gm1's y21 - y12 against its y21 at word 1111. Each
+       integrator's forward current meets the other's feedthrough from output
+       to input, so the loop sees the difference
+   * - Buffer lag
+     - -G/(2 pi f C_A) of the buffer's conductance, for both integrators
+       together
+   * - Loss of node A, B
+     - real part of every array port on the node (outputs and inputs, without
+       the damping transconductance) over 2 pi C of the node
+   * - Net phase
+     - lead of the integrator's own node plus the reverse lead, less gm1's
+       lag at word 1111 and half the buffer lag, for GM_INT (into C2) and
+       GM_FB (into C1)
+
+The bandwidth is then the nominal G2/(2 pi C_A), plus both losses, plus both
+net phases times the frequency, each term taken at the row's own f0, and the
+decay ratio is exp(-7 pi BW/f0). This sum is the column "by term" below,
+beside the model's own solve and the benches (``signoff sim
+signoff/biquad.toml ringdown --corner C --at vdd=V --out
+build/signoff/dev.ringdown.C.vdd_V``, and the same for bandwidth, development
+runs of 2026-12-25 02:33 to 02:51 UTC, collected in runs/loop_benches.csv by
+``make loop-benches``). The terms come from ``python3 tools/decomposition.py``
+(runs/decomposition.csv of 2026-12-25 02:51 UTC, 248 CPU seconds of ngspice),
+in mrad at 50 MHz, lag positive for the unit, the array and the buffer, lead
+positive for the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit lag (folding node + pair)
+     - Lead of C1 / C2
+     - Reverse lead
+     - Buffer lag
+     - Net GM_INT / GM_FB
+     - Loss A + B (MHz)
+     - Largest change from tt
+   * - tt
+     - 80.61 (63.70 + 16.91)
+     - 59.61 / 71.61
+     - 3.92
+     - 2.26
+     - -3.76 / -15.76
+     - 1.355 + 1.091
+     - reference
+   * - slow
+     - 96.18 (78.97 + 17.21)
+     - 75.67 / 90.59
+     - 4.29
+     - 2.33
+     - +2.09 / -12.83
+     - 0.936 + 0.740
+     - rppd lead +17.5
+   * - fast
+     - 72.12 (55.60 + 16.52)
+     - 45.92 / 55.35
+     - 3.68
+     - 2.15
+     - -13.43 / -22.86
+     - 1.912 + 1.492
+     - rppd lead -15.0
+   * - slow_bcs
+     - 82.83 (65.24 + 17.59)
+     - 45.63 / 54.83
+     - 3.81
+     - 2.25
+     - -24.48 / -33.69
+     - 1.305 + 1.061
+     - rppd lead -15.4
+   * - fast_wcs
+     - 82.28 (66.41 + 15.88)
+     - 76.13 / 91.41
+     - 4.09
+     - 2.27
+     - +16.41 / +1.13
+     - 1.447 + 1.120
+     - rppd lead +18.2
+   * - fast, 1.08 V
+     - 76.59 (60.57 + 16.02)
+     - 45.20 / 54.54
+     - 3.80
+     - 2.21
+     - -18.88 / -28.22
+     - 2.575 + 1.968
+     - rppd lead -15.7
+   * - fast, -40 C
+     - 71.78 (55.86 + 15.92)
+     - 45.47 / 54.79
+     - 3.56
+     - 2.14
+     - -14.00 / -23.32
+     - 1.217 + 0.986
+     - rppd lead -15.5
+   * - slow, 85 C
+     - 88.22 (73.05 + 15.18)
+     - 75.27 / 90.27
+     - 4.01
+     - 2.33
+     - +9.80 / -5.20
+     - 1.863 + 1.477
+     - rppd lead +17.2
+   * - slow, 1.32 V
+     - 85.43 (71.04 + 14.38)
+     - 76.27 / 91.32
+     - 4.12
+     - 2.20
+     - +13.47 / -1.58
+     - 0.860 + 0.678
+     - rppd lead +18.2
+
+The rppd lead is the largest term and the one that moves most. It follows the
+resistor and MIM corners: C1's lead is 45.2 to 45.9 mrad with bcs passives,
+59.6 at tt and 75.3 to 76.3 with wcs passives, which is 0.76 to 1.28 of its
+typical value, wider than the 0.82 to 1.2 that the architecture's window
+assumed, because the resistor's and the capacitor's corners both enter ωRC.
+C2's lead is about 1.2 times C1's, since node A carries the buffer and five
+array ports against node B's two. The lag is set by the folding node (55.6 to
+79.0 mrad); the pair adds 14.4 to 17.6 mrad, the reverse feedthrough gives
+back 3.6 to 4.3 mrad and the buffer takes 1.1 mrad from each integrator, all
+nearly constant. The lag follows the transistors and the supply, and is
+largest at slow (96.2 mrad), least at fast and -40 C (71.8 mrad).
+
+Which term dominates at each corner:
+
+- tt: the folding-node lag (63.7 mrad) against the lead (59.6 / 71.6 mrad).
+  The net phase lags (-3.8 / -15.8 mrad), and the loss of 2.4 MHz keeps the
+  decay ratio at 0.31.
+- slow and its crossings at 85 C and 1.32 V: the wcs lead (75 to 91 mrad)
+  outgrows the largest lag of all (85 to 96 mrad), so GM_INT leads by 2 to
+  13 mrad. At slow the widest bandwidth (18.20 MHz on the bench) is 1.2 mrad
+  of net phase from its limit.
+- fast, fast at 1.08 V and fast at -40 C: the bcs lead (45 / 55 mrad) falls
+  15 mrad short of tt while the lag falls only 4 to 9 mrad, so the net phase
+  lags by 13 to 28 mrad. At 85 C the loss (3.4 and 4.5 MHz) nearly
+  pays for it (decay ratio 0.55 and 0.54). At -40 C the loss is only 2.2 MHz
+  and the ring decays to 0.89.
+- slow_bcs: the bcs lead (45.6 / 54.8 mrad) against a slow lag (82 mrad)
+  gives the largest net lag, -24.5 / -33.7 mrad, and the loop grows (1.56).
+- fast_wcs: the wcs lead (76.1 / 91.4 mrad) over an array lag of 78 mrad gives
+  the largest net lead, +16.4 / +1.1 mrad, and the narrowest bandwidth
+  (7.64 MHz) is the one closest to its limit.
+
+The loss is far above the architecture's 0.8 MHz for both nodes: from 1.5 MHz
+at slow and 1.32 V and 1.7 MHz at slow up to 4.5 MHz at fast and 1.08 V, node
+A about 1.25 times node B. Over 25 to 100 MHz it moves by at most 0.3 MHz on
+node A (slow at 85 C, 1.80 to 2.10 MHz) and 0.2 MHz on node B. Without it the
+net lag at tt would leave 1.5 MHz of bandwidth at f0 and a decay ratio of
+about 0.64.
+
+The decay ratio and both bandwidths that these terms predict, by term / by
+the model's solve / by the bench. No row covers the ringdown or the widest bandwidth at slow and 85 C,
+or the bandwidth at fast and -40 C. The ringdown run at slow and 85 C started
+three ngspice runs at once and was stopped, and no bandwidth run was made at
+fast and -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at 1111, g2 0000 (MHz)
+     - Decay ratio
+     - Word nearest 50 MHz
+     - Narrowest (MHz)
+     - Widest (MHz)
+   * - tt
+     - 73.803
+     - 0.3053 / 0.3114 / 0.3055
+     - 1001
+     - 5.712 / 5.705 / 5.772
+     - 21.386 / 20.955 / 20.977
+   * - slow
+     - 64.700
+     - 0.2585 / 0.2611 / 0.2558
+     - 1011
+     - 4.795 / 4.810 / 4.882
+     - 18.393 / 18.133 / 18.202
+   * - fast
+     - 84.731
+     - 0.5456 / 0.5654 / 0.5512
+     - 0111
+     - 6.473 / 6.413 / 6.436
+     - 24.391 / 23.714 / 23.689
+   * - slow_bcs
+     - 83.820
+     - 1.6273 / 1.6431 / 1.5642
+     - 0111
+     - 4.145 / 4.060 / 3.571
+     - 21.226 / 20.461 / 19.920
+   * - fast_wcs
+     - 65.491
+     - 0.0814 / 0.0762 / 0.0790
+     - 1011
+     - 7.436 / 7.586 / 7.636
+     - 21.771 / 21.735 / 21.733
+   * - fast, 1.08 V
+     - 80.066
+     - 0.5236 / 0.5473 / 0.5362
+     - 1000
+     - 6.395 / 6.294 / 6.313
+     - 22.445 / 21.739 / 21.704
+   * - fast, -40 C
+     - 90.525
+     - 0.9027 / 0.9307 / 0.8922
+     - 0111
+     - 5.320 / 5.262 / not run
+     - 24.877 / 24.141 / not run
+   * - slow, 85 C
+     - 60.278
+     - 0.0882 / 0.0849 / not run
+     - 1100
+     - 6.826 / 6.917 / 6.973
+     - 18.851 / 18.771 / not run
+   * - slow, 1.32 V
+     - 68.616
+     - 0.1437 / 0.1384 / 0.1381
+     - 1010
+     - 6.280 / 6.378 / 6.473
+     - 21.160 / 21.026 / 21.067
+
+The sum of the terms lands within 0.02 of the bench's decay ratio wherever the
+ring decays, and within 0.07 at slow_bcs, where it grows. The model's solve is
+within 0.04 of the bench wherever the ring decays, high except at fast_wcs, and
+0.08 high at slow_bcs.
+At slow_bcs the model takes word 0111 as nearest 50 MHz and the bench 1000:
+the two words lie 2.2 and 2.1 MHz from 50 MHz on the transistors, and the
+model's f0, a little over 0.5 % high there, tips the choice. At the bench's word the model
+gives 3.474 MHz against the bench's 3.571 and 19.839 MHz against 19.920.
+
+Map of the model
+~~~~~~~~~~~~~~~~
+
+``make model-map`` (model/records.py map) maps the decay ratio and the -3 dB
+bandwidth of all 256 code pairs at the same nine corners into
+runs/model_map.csv, with the buffer's admittance from the admittance run. A
+pole pair in the right half-plane gives a ratio above 1. For each corner it
+then adds the same phase, scaled with frequency, to both integrators, and
+finds the mean net phase at which each row meets its limit: the decay ratio of
+0.5 at g1 1111, g2 0000 and the widest bandwidth of 18 MHz at the word nearest
+50 MHz bound it from below, the narrowest of 8 MHz from above. It compares the
+decay ratio at g1 1111, g2 0000 with the ringdown bench in
+runs/model_map_limits.csv. The run of 2026-12-25 02:56 UTC took 4 min 54 s,
+218 CPU seconds of ngspice and 73 of Python. It is not part of CI. The net
+phase is the mean of both integrators at 50 MHz, in mrad, lead positive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Net phase
+     - Least, decay ratio
+     - Least, widest
+     - Greatest, narrowest
+     - Pairs above 0.5
+   * - tt
+     - -9.8
+     - -16.6
+     - -36.4
+     - +11.2
+     - 0
+   * - slow
+     - -5.4
+     - -16.0
+     - -6.6
+     - +23.3
+     - 0
+   * - fast
+     - -18.1
+     - -16.6
+     - -71.5
+     - -3.0
+     - 1
+   * - slow_bcs
+     - -29.1
+     - -13.2
+     - -53.1
+     - +10.3
+     - 15
+   * - fast_wcs
+     - +8.8
+     - -20.9
+     - -23.2
+     - +12.3
+     - 0
+   * - fast, 1.08 V
+     - -23.6
+     - -22.3
+     - -56.7
+     - -8.1
+     - 1
+   * - fast, -40 C
+     - -18.7
+     - -11.1
+     - -69.3
+     - +4.5
+     - 6
+   * - slow, 85 C
+     - +2.3
+     - -28.3
+     - -4.6
+     - +12.0
+     - 0
+   * - slow, 1.32 V
+     - +6.0
+     - -13.6
+     - -21.4
+     - +20.6
+     - 0
+
+Every corner's window is shifted towards lag by the loss, and its width runs
+from 13.6 mrad at fast to 34.2 mrad at slow and 1.32 V, so the -5 to +8 mrad
+of the architecture's window, which assumed 0.8 MHz of loss, describes no
+corner. The present net phase lies outside its window at fast (1.6
+mrad short of the decay row), at fast and 1.08 V (1.2 mrad short, a crossing
+that no row covers, where the bench gives 0.536), at fast and -40 C (7.5
+mrad short) and at slow_bcs (15.9 mrad short, 15 code pairs above 0.5). One
+lead added at every corner cannot fit: slow_bcs needs at least 15.9 mrad more
+and fast_wcs takes at most 3.6 mrad more. The spread of the mean net phase
+between those two corners is 37.9 mrad against the 25.5 mrad that their
+limits allow, and 33.5 mrad of it is the lead's own passive spread. With
+today's loss, a lead that spans 0.76 to 1.28 of its typical value fits that
+span with no margin only if it and the lag it cancels fall to about 45 mrad at
+typical. The architecture's 20 mrad budget uses about half the span.
+
+Failures met:
+
+1. The first sum of the terms left out the arrays' reverse feedthrough and
+   gave a decay ratio of 0.394 at tt against the model's 0.311 and the
+   bench's 0.3055. gm1's y12 at word 1111 is 4.8 uS, nearly all capacitive,
+   at 74 MHz, about 6 mrad of lead for each integrator, 0.8 MHz of
+   bandwidth at f0. Fix: the loop's transadmittance is y21 - y12, and the
+   reverse lead is a term of its own.
+2. ``signoff sim ... ringdown --corner tt`` ran three ngspice runs at once,
+   because the bench's crossing rows (fast at -40 C, 1.08 and 1.32 V) are run
+   at whatever corner is named. Fix: each run gives ``--at vdd=V`` at the
+   corner's own supply, which leaves two. The same trick cannot reach slow at
+   85 C for the ringdown bench, which stays without a bench figure.
+
 Noise bench sweep
 -----------------
 
