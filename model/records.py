@@ -63,8 +63,15 @@ def corner_files(corner, folder, mismatch=False):
     return header, netlist
 
 
-def condition_files(name, folder):
-    """Header and leaf netlist of a locked corner or a crossing, in an emptied folder."""
+# gm1 from its schematic, for a unit that is not drawn yet
+GM1_SCHEMATIC = [os.path.join(ROOT, "cells", "gm1_unit.spice"), os.path.join(ROOT, "cells", "gm1.spice")]
+
+
+def condition_files(name, folder, gm1=None):
+    """Header and leaf netlist of a locked corner or a crossing, in an emptied folder.
+
+    gm1 lists the files of gm1's netlist, the extraction by default.
+    """
     spice.fresh(folder)
     try:
         text = admittance.header(name)
@@ -73,13 +80,14 @@ def condition_files(name, folder):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(text)
-    for block, path in (("gm1", spice.GM1), ("bias", spice.BIAS)):
+    gm1 = gm1 or [spice.GM1]
+    for path in gm1 + [spice.BIAS]:
         if not os.path.isfile(path):
-            raise RecordError(f"records: no extracted {block} at {path}; run make extract")
+            raise RecordError(f"records: no netlist {path}; run make extract")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         handle.write("".join(f".include {ROOT}/cells/{leaf}.spice\n" for leaf in LEAVES))
-        handle.write(f".include {spice.GM1}\n.include {spice.BIAS}\n")
+        handle.write("".join(f".include {path}\n" for path in gm1 + [spice.BIAS]))
     return header, netlist
 
 
@@ -87,18 +95,20 @@ def slug(name):
     return name.replace(" ", "_").replace("=", "")
 
 
-def characterise_condition(name, build, buffers, fold=None):
+def characterise_condition(name, build, buffers, fold=None, gm1=None):
     """The model at a locked corner or a crossing, its buffer taken from the admittance run.
 
-    fold names two folding nodes of a unit in the extracted gm1, whose transfer is run too and
-    returned beside the model.
+    fold names two folding nodes of a unit in gm1, whose transfer is run too and returned beside
+    the model. A net of the flat extraction is looked up first. A hierarchical name of the schematic
+    is not, but a net that does not exist gives no transfer, which fails later.
     """
     folder = os.path.join(build, slug(name))
-    header, netlist = condition_files(name, folder)
+    header, netlist = condition_files(name, folder, gm1)
     run_deck(folder, "blocks", blocks.deck(header, netlist, ROOT))
     if fold:
         try:
-            blocks.nets_present(spice.GM1, fold)
+            if not any("." in net for net in fold):
+                blocks.nets_present((gm1 or [spice.GM1])[0], fold)
         except ModelError as error:
             raise RecordError(f"records: {error}")
         run_deck(folder, "fold", blocks.fold_deck(header, netlist, ROOT, fold))
@@ -166,8 +176,11 @@ def codes(corners):
     print(f"records: f0 at g2 {G2_WORD:04b} in {path}")
 
 
-def code_map(names, bench_record):
-    """Decay ratio and both bandwidths of all 256 code pairs, and each row's phase limit, at every corner."""
+def code_map(names, bench_record, schematic=False, out=RUNS):
+    """Decay ratio and both bandwidths of all 256 code pairs, and each row's phase limit, at every corner.
+
+    With schematic, gm1 is simulated from its schematic, and no bench figure is set beside it.
+    """
     import loop_benches
     try:
         buffers, buffer_run = admittance.read()
@@ -179,7 +192,8 @@ def code_map(names, bench_record):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     pairs, rows = [], []
     for name in names:
-        model, _ = characterise_condition(name, os.path.join(BUILD, "map"), buffers)
+        model, _ = characterise_condition(name, os.path.join(BUILD, "map"), buffers,
+                                          gm1=GM1_SCHEMATIC if schematic else None)
         try:
             for g1 in range(16):
                 for g2 in range(16):
@@ -193,7 +207,7 @@ def code_map(names, bench_record):
         net = (present["net_int"] + present["net_fb"]) / 2
         table = {(g1, g2): (width, ratio) for corner, g1, g2, _, width, ratio in pairs if corner == name}
         ringing = sum(ratio > loop.DECAY_LIMIT for _, ratio in table.values())
-        measured = bench.get((name, "decay_ratio"))
+        measured = None if schematic else bench.get((name, "decay_ratio"))
         row = {"corner": name, "word": word, "net": net,
                "decay_ratio": table[loop.DECAY_CODE][1], "bench": None if measured is None else measured[0],
                "narrowest": table[(word, loop.NARROW_G2)][0], "widest": table[(word, loop.WIDE_G2)][0],
@@ -210,13 +224,16 @@ def code_map(names, bench_record):
     ngspice = usage.ru_utime - before.ru_utime + usage.ru_stime - before.ru_stime
     python = time.process_time() - clock
 
-    heading = stamp("make model-map (model/records.py map)") + [
+    heading = stamp("make model-map (model/records.py map" + (" --schematic" if schematic else "") + ")")[:1] + [
+        "# model from block runs on the " + ("schematic gm1 (cells/gm1.spice, cells/gm1_unit.spice)" if schematic
+                                             else "extracted gm1"),
         f"# CPU: ngspice {ngspice:.0f} s, model {python:.0f} s",
         "# corners: " + ", ".join(admittance.describe(name) for name in names),
         f"# buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv), "
         f"bench decay ratios from {os.path.relpath(bench_record, ROOT)}",
     ]
-    path = os.path.join(RUNS, "model_map.csv")
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, "model_map.csv")
     with open(path, "w", newline="") as handle:
         handle.write("\n".join(heading) + "\n")
         handle.write("# decay ratio: later over earlier swing seven periods apart, from the -3 dB bandwidth, "
@@ -227,7 +244,7 @@ def code_map(names, bench_record):
             writer.writerow([name, f"{g1:04b}", f"{g2:04b}", f"{f0 / 1e6:.3f}", f"{width / 1e6:.3f}", f"{ratio:.4f}"])
     print(f"records: {len(pairs)} code pairs in {path}")
 
-    path = os.path.join(RUNS, "model_map_limits.csv")
+    path = os.path.join(out, "model_map_limits.csv")
     with open(path, "w", newline="") as handle:
         handle.write("\n".join(heading) + "\n")
         handle.write("# net phase: mean of both integrators' lead minus lag at 50 MHz (mrad); each limit is the mean net "
@@ -444,6 +461,8 @@ def main():
     command = commands.add_parser("map", help="decay ratio, bandwidth and phase limits at the corners and crossings")
     command.add_argument("--corner", action="append", choices=admittance.CORNERS)
     command.add_argument("--benches", default=os.path.join(RUNS, "loop_benches.csv"))
+    command.add_argument("--schematic", action="store_true", help="gm1 from its schematic, records into --out")
+    command.add_argument("--out", default=RUNS, help="folder of the two records")
     command = commands.add_parser("steps", help="tuning steps over mismatch draws at tt")
     command.add_argument("--draws", type=int, default=10000)
     command.add_argument("--seed", type=int, default=1)
@@ -459,7 +478,9 @@ def main():
     if options.command == "codes":
         codes(options.corner or list(spice.CORNERS))
     elif options.command == "map":
-        code_map(options.corner or admittance.CORNERS, options.benches)
+        if options.schematic and os.path.realpath(options.out) == os.path.realpath(RUNS):
+            raise RecordError("records: a map of gm1's schematic needs its own --out")
+        code_map(options.corner or admittance.CORNERS, options.benches, options.schematic, options.out)
     elif options.command == "steps":
         steps(options.draws, options.seed)
     elif options.command == "plot-steps":

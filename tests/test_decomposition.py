@@ -137,6 +137,15 @@ class Split(unittest.TestCase):
         self.assertLessEqual(terms["loss_a_least"], terms["loss_a"])
         self.assertGreaterEqual(terms["loss_a_greatest"], terms["loss_a"])
 
+    def test_fold_without_transfer_fails(self):
+        with self.assertRaises(decomposition.DecompositionError):
+            decomposition.split(known_filter(), (FREQUENCY, np.zeros(len(FREQUENCY), dtype=complex)), 15, 0)
+
+    def test_two_folding_nodes_are_named(self):
+        self.assertEqual(decomposition.nets("a.fn,a.fp"), ("a.fn", "a.fp"))
+        with self.assertRaises(Exception):
+            decomposition.nets("a.fn")
+
     def test_fold_record_not_real_fails(self):
         with self.assertRaises(decomposition.DecompositionError):
             decomposition.split(known_filter(), (FREQUENCY, 1j * FREQUENCY), 15, 0)

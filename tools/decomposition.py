@@ -173,8 +173,13 @@ def main(argv):
     parser.add_argument("--buffer", default=admittance.RECORD, help="the admittance run")
     parser.add_argument("--fold", type=nets, default=blocks.FOLD_NETS,
                         help="the two folding nodes of one unit in the extracted gm1, as NET,NET")
+    parser.add_argument("--schematic", action="store_true",
+                        help="gm1 from cells/gm1.spice and cells/gm1_unit.spice, with --fold xunits.xb0u1.fn,xunits.xb0u1.fp")
     parser.add_argument("--record", default=RECORD)
     args = parser.parse_args(argv)
+    gm1 = records.GM1_SCHEMATIC if args.schematic else None
+    if args.schematic and args.record == RECORD:
+        raise DecompositionError("a run on gm1's schematic needs its own --record")
     names = args.corner or admittance.CORNERS
     if "tt" not in names:
         names = ["tt"] + names
@@ -183,7 +188,10 @@ def main(argv):
         buffers, buffer_run = admittance.read(args.buffer)
     except admittance.RecordError as error:
         raise DecompositionError(str(error))
+    # the benches simulate the extracted gm1, so a run on the schematic is not compared with them
     bench = benches(args.benches, names)
+    if args.schematic:
+        bench = {name: dict.fromkeys(figures, None) for name, figures in bench.items()}
 
     started = datetime.datetime.now(datetime.timezone.utc)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -192,7 +200,7 @@ def main(argv):
     for name in names:
         print(f"decomposition: {name}, block runs in {os.path.relpath(os.path.join(BUILD, records.slug(name)), spice.ROOT)}",
               flush=True)
-        model, fold = records.characterise_condition(name, BUILD, buffers, fold=args.fold)
+        model, fold = records.characterise_condition(name, BUILD, buffers, fold=args.fold, gm1=gm1)
         row = split(model, fold, *loop.DECAY_CODE)
         row.update(predictions(model))
         row.update(bench[name])
@@ -212,8 +220,9 @@ def main(argv):
         "command: python3 tools/decomposition.py " + " ".join(argv),
         f"run: {started:%Y-%m-%d %H:%M} UTC, ngspice {time.time() - begun:.0f} s wall and {cpu:.0f} s CPU",
         "corners: " + ", ".join(admittance.describe(name) for name in order),
-        "netlist: gm1 extracted (build/layout/gm1_merged.spice), bias extracted (build/layout/bias_merged.spice), "
-        "gm2, cmfb, buffer and the C1 and C2 networks schematic",
+        "netlist: " + ("gm1 schematic (cells/gm1.spice, cells/gm1_unit.spice)" if args.schematic else
+                       "gm1 extracted (build/layout/gm1_merged.spice)") +
+        ", bias extracted (build/layout/bias_merged.spice), gm2, cmfb, buffer and the C1 and C2 networks schematic",
         f"buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv)",
         "bench figures from runs/loop_benches.csv",
         "phases at 50 MHz, lag positive for the unit, the array and the buffer, lead positive for C1, C2 and the net; "
