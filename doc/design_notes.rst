@@ -1663,7 +1663,11 @@ finds the mean net phase at which each row meets its limit: the decay ratio of
 50 MHz bound it from below, the narrowest of 8 MHz from above. It compares the
 decay ratio at g1 1111, g2 0000 with the ringdown bench in
 runs/model_map_limits.csv. The run of 2026-12-25 02:56 UTC took 4 min 54 s,
-218 CPU seconds of ngspice and 73 of Python. It is not part of CI. The net
+218 CPU seconds of ngspice and 73 of Python. It is not part of CI. For a unit
+that is not drawn yet, ``python3 model/records.py map --schematic --out DIR``
+and ``python3 tools/decomposition.py --schematic --fold
+xunits.xb0u1.fn,xunits.xb0u1.fp --record FILE`` take gm1 from its schematic,
+with no bench figure beside it. The net
 phase is the mean of both integrators at 50 MHz, in mrad, lead positive:
 
 .. list-table::
