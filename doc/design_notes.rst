@@ -1398,11 +1398,11 @@ The loop's damping at g1 1111, g2 0000 is the sum of a few terms, and
 ``make decomposition`` (tools/decomposition.py) states each of them at 50 MHz
 at the five locked corners and the four crossings, from short AC runs on the
 extracted gm1 and bias. It runs the model's block deck at each corner, which
-gives gm1, gm2, the C1 and C2 networks and the buffer, and one more deck that
-injects a differential current at the folding nodes of gm1's bit 0 unit
-(xunits_xb0u1_fn and xunits_xb0u1_fp, the only unit nets that keep their
-schematic names in the extraction, and ``--fold`` names others) with gm1's inputs
-and outputs held. The buffer's admittance is taken from the admittance run
+gives gm1, gm2, the C1 and C2 networks and the buffer, and one more deck of
+gm1 at word 0001 with its inputs and outputs held, which injects a
+differential current at the folding nodes of the bit 0 unit (xunits_xb0u1_fn
+and xunits_xb0u1_fp, the only unit nets that keep their schematic names in
+the extraction, and ``--fold`` names others) and then drives the inputs. The buffer's admittance is taken from the admittance run
 (runs/admittance.csv), which must agree with the block run at both ends of its
 band. The terms are:
 
@@ -1414,10 +1414,13 @@ band. The terms are:
    * - Unit lag
      - phase of one switched unit's share of gm1 (word 1111 less word 0000,
        over 15) against its sign at 2 MHz
+   * - Bit 0 unit
+     - phase of gm1's y21 at word 0001 less its y21 at word 0000
    * - Folding node
-     - phase of gm1's output current per current injected at the folding nodes
+     - phase of gm1's output current per current injected at the bit 0 unit's
+       folding nodes
    * - Pair
-     - unit lag less the folding node's
+     - bit 0 unit's lag less its folding node's
    * - Lead of C1, C2
      - real over imaginary part of node A's (node B's) network, each over the
        whole capacitance of its node, so the parasitics' share is counted
@@ -1444,7 +1447,7 @@ signoff/biquad.toml ringdown --corner C --at vdd=V --out
 build/signoff/dev.ringdown.C.vdd_V``, and the same for bandwidth, development
 runs of 2026-12-25 02:33 to 02:51 UTC, collected in runs/loop_benches.csv by
 ``make loop-benches``). The terms come from ``python3 tools/decomposition.py``
-(runs/decomposition.csv of 2026-12-25 02:51 UTC, 248 CPU seconds of ngspice),
+(runs/decomposition.csv of 2026-12-25 03:24 UTC, 404 CPU seconds of ngspice),
 in mrad at 50 MHz, lag positive for the unit, the array and the buffer, lead
 positive for the rest:
 
@@ -1452,7 +1455,8 @@ positive for the rest:
    :header-rows: 1
 
    * - Corner
-     - Unit lag (folding node + pair)
+     - Unit lag
+     - Bit 0 unit (folding node + pair)
      - Lead of C1 / C2
      - Reverse lead
      - Buffer lag
@@ -1460,7 +1464,8 @@ positive for the rest:
      - Loss A + B (MHz)
      - Largest change from tt
    * - tt
-     - 80.61 (63.70 + 16.91)
+     - 80.61
+     - 80.48 (63.70 + 16.78)
      - 59.61 / 71.61
      - 3.92
      - 2.26
@@ -1468,7 +1473,8 @@ positive for the rest:
      - 1.355 + 1.091
      - reference
    * - slow
-     - 96.18 (78.97 + 17.21)
+     - 96.18
+     - 96.05 (78.97 + 17.08)
      - 75.67 / 90.59
      - 4.29
      - 2.33
@@ -1476,7 +1482,8 @@ positive for the rest:
      - 0.936 + 0.740
      - rppd lead +17.5
    * - fast
-     - 72.12 (55.60 + 16.52)
+     - 72.12
+     - 72.01 (55.60 + 16.41)
      - 45.92 / 55.35
      - 3.68
      - 2.15
@@ -1484,7 +1491,8 @@ positive for the rest:
      - 1.912 + 1.492
      - rppd lead -15.0
    * - slow_bcs
-     - 82.83 (65.24 + 17.59)
+     - 82.83
+     - 81.96 (65.24 + 16.72)
      - 45.63 / 54.83
      - 3.81
      - 2.25
@@ -1492,7 +1500,8 @@ positive for the rest:
      - 1.305 + 1.061
      - rppd lead -15.4
    * - fast_wcs
-     - 82.28 (66.41 + 15.88)
+     - 82.28
+     - 82.14 (66.41 + 15.74)
      - 76.13 / 91.41
      - 4.09
      - 2.27
@@ -1500,7 +1509,8 @@ positive for the rest:
      - 1.447 + 1.120
      - rppd lead +18.2
    * - fast, 1.08 V
-     - 76.59 (60.57 + 16.02)
+     - 76.59
+     - 76.48 (60.57 + 15.91)
      - 45.20 / 54.54
      - 3.80
      - 2.21
@@ -1508,7 +1518,8 @@ positive for the rest:
      - 2.575 + 1.968
      - rppd lead -15.7
    * - fast, -40 C
-     - 71.78 (55.86 + 15.92)
+     - 71.78
+     - 71.66 (55.86 + 15.81)
      - 45.47 / 54.79
      - 3.56
      - 2.14
@@ -1516,7 +1527,8 @@ positive for the rest:
      - 1.217 + 0.986
      - rppd lead -15.5
    * - slow, 85 C
-     - 88.22 (73.05 + 15.18)
+     - 88.22
+     - 88.10 (73.04 + 15.05)
      - 75.27 / 90.27
      - 4.01
      - 2.33
@@ -1524,7 +1536,8 @@ positive for the rest:
      - 1.863 + 1.477
      - rppd lead +17.2
    * - slow, 1.32 V
-     - 85.43 (71.04 + 14.38)
+     - 85.43
+     - 85.28 (71.04 + 14.24)
      - 76.27 / 91.32
      - 4.12
      - 2.20
@@ -1538,11 +1551,15 @@ resistor and MIM corners: C1's lead is 45.2 to 45.9 mrad with bcs passives,
 typical value, wider than the 0.82 to 1.2 that the architecture's window
 assumed, because the resistor's and the capacitor's corners both enter ωRC.
 C2's lead is about 1.2 times C1's, since node A carries the buffer and five
-array ports against node B's two. The lag is set by the folding node (55.6 to
-79.0 mrad); the pair adds 14.4 to 17.6 mrad, the reverse feedthrough gives
+array ports against node B's two. The bit 0 unit lags within 0.8 mrad of the
+average unit at every corner, so its split stands for every unit. The lag is
+set by the folding node (55.6 to 79.0 mrad); the pair adds 14.2 to 17.1 mrad, the reverse feedthrough gives
 back 3.6 to 4.3 mrad and the buffer takes 1.1 mrad from each integrator, all
 nearly constant. The lag follows the transistors and the supply, and is
-largest at slow (96.2 mrad), least at fast and -40 C (71.8 mrad).
+largest at slow (96.2 mrad), least at fast and -40 C (71.8 mrad). On gm1's
+schematic at slow_bcs the unit lags 73.1 mrad and its folding node 47.4 mrad
+(``python3 tools/decomposition.py --schematic``, development run of 03:08
+UTC), so the drawn wiring adds about 18 mrad at the folding node.
 
 Which term dominates at each corner:
 

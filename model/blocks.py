@@ -283,16 +283,17 @@ FOLD_NETS = ("xunits_xb0u1_fn", "xunits_xb0u1_fp")
 
 
 def fold_deck(header, netlist, root, nets=FOLD_NETS):
-    """Output current of gm1 at word 1111 per differential current injected at one unit's folding nodes.
+    """gm1 at word 0001, where only the named unit's group is switched on, with inputs and outputs held at vcm.
 
-    Inputs and outputs are held at vcm, so the record is the folding node's own transfer, the part
-    of the unit's transconductance that follows the pair.
+    The first run injects a differential current at the unit's folding nodes and records gm1's output
+    current, the folding node's own transfer. The second drives the inputs and records y21, which less
+    y21 at word 0000 is that unit's transconductance.
     """
     first, second = nets
     return preamble("model folding node", header, netlist, root) + f""".options method=gear reltol=1e-4 klu
 vdd vdd 0 {{vdd}}
 .param acf=0
-{transconductor("fold", "gm1", 15)}
+{transconductor("fold", "gm1", 1)}
 * injection at the folding nodes
 ifold1 0 fold1 dc 0 ac {{acf}}
 ifold2 0 fold2 dc 0 ac {{-acf}}
@@ -306,6 +307,13 @@ reset
 ac {SWEEP}
 let fold = (i(vfoldon) - i(vfoldop))
 wrdata fold.txt fold
+
+alterparam acf=0
+alterparam aci=0.5
+reset
+ac {SWEEP}
+let unit = -(i(vfoldop) - i(vfoldon))/2
+wrdata unit.txt unit
 echo "model folding node done"
 .endc
 .end

@@ -98,8 +98,8 @@ def slug(name):
 def characterise_condition(name, build, buffers, fold=None, gm1=None):
     """The model at a locked corner or a crossing, its buffer taken from the admittance run.
 
-    fold names two folding nodes of a unit in gm1, whose transfer is run too and returned beside
-    the model. A net of the flat extraction is looked up first. A hierarchical name of the schematic
+    fold names two folding nodes of a unit in gm1 (bit 0's group), whose transfer and gm1's y21 at
+    word 0001 are run too and returned beside the model. A net of the flat extraction is looked up first. A hierarchical name of the schematic
     is not, but a net that does not exist gives no transfer, which fails later.
     """
     folder = os.path.join(build, slug(name))
@@ -116,7 +116,10 @@ def characterise_condition(name, build, buffers, fold=None, gm1=None):
         raise RecordError(f"records: the admittance run has no corner {name}; run make admittance")
     try:
         model = loop.with_buffer(blocks.load(folder), *buffers[name])
-        transfer = blocks.read_record(os.path.join(folder, "fold.txt")) if fold else None
+        transfer = None
+        if fold:
+            transfer = (blocks.read_record(os.path.join(folder, "fold.txt")),
+                        blocks.read_record(os.path.join(folder, "unit.txt")))
     except ModelError as error:
         raise RecordError(f"records: {name}: {error}")
     return model, transfer

@@ -127,19 +127,29 @@ class AdmittanceRecord(unittest.TestCase):
 
 class Split(unittest.TestCase):
 
-    def test_pair_is_the_rest_of_the_unit(self):
+    def setUp(self):
+        self.model = known_filter()
+        self.fold = (FREQUENCY, 2.0 * np.exp(-1j * 0.05 * FREQUENCY / 50e6))
+        own = -40e-6 * np.exp(-1j * 0.09 * FREQUENCY / 50e6)
+        self.unit = (FREQUENCY, self.model.gm1.low.y[2] + own)
+
+    def test_pair_is_the_rest_of_the_bit_0_unit(self):
         print("decomposition: unit lag split at the folding node")
-        model = known_filter()
-        fold = (FREQUENCY, 2.0 * np.exp(-1j * 0.05 * FREQUENCY / 50e6))
-        terms = decomposition.split(model, fold, 15, 0)
+        terms = decomposition.split(self.model, self.fold, self.unit, 15, 0)
+        self.assertAlmostEqual(terms["bit0_lag"], 0.09, places=5)
         self.assertAlmostEqual(terms["fold_lag"], 0.05, places=5)
-        self.assertAlmostEqual(terms["pair_lag"], LAG - 0.05, places=5)
+        self.assertAlmostEqual(terms["pair_lag"], 0.04, places=5)
+        self.assertAlmostEqual(terms["unit_lag"], LAG, places=5)
         self.assertLessEqual(terms["loss_a_least"], terms["loss_a"])
         self.assertGreaterEqual(terms["loss_a_greatest"], terms["loss_a"])
 
     def test_fold_without_transfer_fails(self):
         with self.assertRaises(decomposition.DecompositionError):
-            decomposition.split(known_filter(), (FREQUENCY, np.zeros(len(FREQUENCY), dtype=complex)), 15, 0)
+            decomposition.split(self.model, (FREQUENCY, np.zeros(len(FREQUENCY), dtype=complex)), self.unit, 15, 0)
+
+    def test_unit_on_other_frequencies_fails(self):
+        with self.assertRaises(decomposition.DecompositionError):
+            decomposition.split(self.model, self.fold, (FREQUENCY[::2], self.unit[1][::2]), 15, 0)
 
     def test_two_folding_nodes_are_named(self):
         self.assertEqual(decomposition.nets("a.fn,a.fp"), ("a.fn", "a.fp"))
@@ -148,7 +158,7 @@ class Split(unittest.TestCase):
 
     def test_fold_record_not_real_fails(self):
         with self.assertRaises(decomposition.DecompositionError):
-            decomposition.split(known_filter(), (FREQUENCY, 1j * FREQUENCY), 15, 0)
+            decomposition.split(self.model, (FREQUENCY, 1j * FREQUENCY), self.unit, 15, 0)
 
 
 class Dominant(unittest.TestCase):
@@ -185,6 +195,7 @@ class FoldDeck(unittest.TestCase):
     def test_injection_at_named_nets(self):
         print("blocks: folding-node deck")
         text = blocks.fold_deck("header.spice", "cells.spice", ROOT)
+        self.assertIn("gm1 at word 0001", text)
         self.assertIn("rfold1 fold1 xfold.xunits_xb0u1_fn 1e-3", text)
         self.assertIn("rfold2 fold2 xfold.xunits_xb0u1_fp 1e-3", text)
         self.assertIn("ifold2 0 fold2 dc 0 ac {-acf}", text)

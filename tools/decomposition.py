@@ -28,6 +28,7 @@ LOSS_BAND_HZ = np.linspace(25e6, 100e6, 16)
 COLUMNS = [
     ("corner", None),
     ("unit lag mrad", "unit_lag"),
+    ("bit 0 unit lag mrad", "bit0_lag"),
     ("folding node mrad", "fold_lag"),
     ("pair mrad", "pair_lag"),
     ("array lag mrad", "lag"),
@@ -57,7 +58,7 @@ COLUMNS = [
     ("widest bench MHz", "widest_bench"),
 ]
 
-MILLI = {"unit_lag", "fold_lag", "pair_lag", "lag", "lead_a", "lead_b", "reverse", "buffer_lag", "net_int", "net_fb"}
+MILLI = {"unit_lag", "bit0_lag", "fold_lag", "pair_lag", "lag", "lead_a", "lead_b", "reverse", "buffer_lag", "net_int", "net_fb"}
 MEGA = {"loss_a", "loss_a_least", "loss_a_greatest", "loss_b", "loss_b_least", "loss_b_greatest",
         "f0", "narrowest_terms", "narrowest_model", "narrowest_bench", "widest_terms", "widest_model", "widest_bench"}
 
@@ -70,16 +71,23 @@ class DecompositionError(Exception):
     pass
 
 
-def split(model, fold, g1, g2):
-    """Terms at 50 MHz with the unit's lag split into its folding node and its pair."""
+def split(model, fold, unit, g1, g2):
+    """Terms at 50 MHz with the bit 0 unit's lag split into its folding node and its pair.
+
+    fold is the folding node's transfer and unit gm1's y21 at word 0001, each as frequency and value.
+    """
     try:
         terms = loop.terms(model, loop.REFERENCE_HZ, g1, g2)
         fold_lag = loop.excess_lag(fold[0], fold[1], loop.REFERENCE_HZ)
+        if len(unit[0]) != len(model.frequency) or not np.allclose(unit[0], model.frequency, rtol=1e-9):
+            raise ModelError("the word 0001 run has other frequencies than the block runs")
+        own = loop.excess_lag(model.frequency, unit[1] - model.gm1.low.y[2], loop.REFERENCE_HZ)
         band = [loop.terms(model, frequency, g1, g2) for frequency in LOSS_BAND_HZ]
     except ModelError as error:
         raise DecompositionError(str(error))
+    terms["bit0_lag"] = own
     terms["fold_lag"] = fold_lag
-    terms["pair_lag"] = terms["unit_lag"] - fold_lag
+    terms["pair_lag"] = own - fold_lag
     terms["lead"] = (terms["lead_a"] + terms["lead_b"]) / 2
     for node in ("a", "b"):
         values = [entry[f"loss_{node}"] for entry in band]
@@ -200,12 +208,13 @@ def main(argv):
     for name in names:
         print(f"decomposition: {name}, block runs in {os.path.relpath(os.path.join(BUILD, records.slug(name)), spice.ROOT)}",
               flush=True)
-        model, fold = records.characterise_condition(name, BUILD, buffers, fold=args.fold, gm1=gm1)
-        row = split(model, fold, *loop.DECAY_CODE)
+        model, (fold, unit) = records.characterise_condition(name, BUILD, buffers, fold=args.fold, gm1=gm1)
+        row = split(model, fold, unit, *loop.DECAY_CODE)
         row.update(predictions(model))
         row.update(bench[name])
         rows[name] = row
-        print(f"decomposition: {name}: unit lag {row['unit_lag'] * 1e3:.1f} mrad (folding node {row['fold_lag'] * 1e3:.1f}, "
+        print(f"decomposition: {name}: unit lag {row['unit_lag'] * 1e3:.1f} mrad, bit 0 unit {row['bit0_lag'] * 1e3:.1f} "
+              f"(folding node {row['fold_lag'] * 1e3:.1f}, "
               f"pair {row['pair_lag'] * 1e3:.1f}), lead {row['lead_a'] * 1e3:.1f} / {row['lead_b'] * 1e3:.1f} mrad, "
               f"buffer {row['buffer_lag'] * 1e3:.2f} mrad, loss {row['loss_a'] / 1e6:.3f} + {row['loss_b'] / 1e6:.3f} MHz, "
               f"net {row['net_int'] * 1e3:+.1f} / {row['net_fb'] * 1e3:+.1f} mrad; decay ratio {row['decay_terms']:.3f} "
@@ -226,8 +235,8 @@ def main(argv):
         f"buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv)",
         "bench figures from runs/loop_benches.csv",
         "phases at 50 MHz, lag positive for the unit, the array and the buffer, lead positive for C1, C2 and the net; "
-        f"the unit is one switched unit's share of gm1 (word 1111 less 0000, over 15), split at the folding nodes "
-        f"{' and '.join(args.fold)}; the array is gm1 at word 1111; the reverse lead is the array's y21 - y12 against its y21; "
+        f"the unit is one switched unit's share of gm1 (word 1111 less 0000, over 15); the bit 0 unit is gm1 "
+        f"at word 0001 less 0000, split at its folding nodes {' and '.join(args.fold)} into the folding node and the pair; the array is gm1 at word 1111; the reverse lead is the array's y21 - y12 against its y21; "
         "the buffer's lag is for both integrators together and each net phase carries half of it",
         "loss is the real part of every array port on the node over 2 pi C of the node, at 50 MHz, "
         "least and greatest over 25 to 100 MHz",
