@@ -1402,9 +1402,9 @@ gives gm1, gm2, the C1 and C2 networks and the buffer, and one more deck of
 gm1 at word 0001 with its inputs and outputs held, which injects a
 differential current at the folding nodes of the bit 0 unit (xunits_xb0u1_fn
 and xunits_xb0u1_fp, the only unit nets that keep their schematic names in
-the extraction, and ``--fold`` names others) and then drives the inputs. The buffer's admittance is taken from the admittance run
-(runs/admittance.csv), which must agree with the block run at both ends of its
-band. The terms are:
+the extraction, and ``--fold`` names others) and then drives the inputs.
+The buffer's admittance is taken from the admittance run (runs/admittance.csv),
+which must agree with the block run at both ends of its band. The terms are:
 
 .. list-table::
    :header-rows: 1
@@ -1422,8 +1422,8 @@ band. The terms are:
    * - Pair
      - bit 0 unit's lag less its folding node's
    * - Lead of C1, C2
-     - real over imaginary part of node A's (node B's) network, each over the
-       whole capacitance of its node, so the parasitics' share is counted
+     - real part of node A's (node B's) network over 2 pi f C of the whole
+       node, so the share of the parasitics and the other ports is counted
    * - Reverse lead
      - phase of gm1's y21 - y12 against its y21 at word 1111. Each
        integrator's forward current meets the other's feedthrough from output
