@@ -646,6 +646,14 @@ them, and the decay
 ratio at the fast corner and -40 C rose to 1.324 at 1.08 V and 0.907 at
 1.32 V. The start-up and CMFB benches were not run again at the crossings.
 
+With the coupled buffer and the extracted bias, the ringdown bench was run
+again at the crossings of the locked corners' supplies (runs/loop_benches.csv,
+development runs of 2026-12-25 02:33 to 02:51 UTC). At the fast corner, 85 C
+and 1.08 V the decay ratio is 0.536, above 0.5, so that crossing is kept as
+the row loop_stability_fast_low_supply of the project's own configuration and
+stands in signoff/pending with the other loop rows. The ringdown at slow and
+85 C and the bandwidth at fast and -40 C were not run again.
+
 Wiring of the drawn unit
 ------------------------
 
