@@ -2094,3 +2094,364 @@ added 22 seconds of start-up runs, DRC, LVS and its planted fault. The cmfb
 bench at slow and slow_bcs took 7 min 34 s and 6 min 56 s once its operating
 points converged directly (see 'Coupled buffer'), and the cmfb bench is again
 the longest of the filter's benches.
+
+A faster g1 unit
+----------------
+
+The drawn unit's G lagged by 70 to 87 mrad at 50 MHz, against the 20 mrad of
+the architecture's budget. This revision redraws the unit on the schematic for
+a lower lag, since node A's offset no longer binds the folding-node devices
+(see Coupled buffer). Every unit figure below comes from the unit deck with
+5 fF on each folding node, the wiring budget of the redrawn layout, and the
+bias schematic (``python3 tools/unit/unit.py --bias cells/bias.spice
+--fold-wire 5e-15 --corner C [--at X]``). The old unit gives 79.0 mrad of lag
+at tt that way, 51.9 mrad of it at the folding node, with 37.7 dB of gain.
+
+Where the lag comes from. With a 6/0.25 um pair the lag at tt falls to 39.0
+mrad, because the pair's gate-source capacitance behind the degeneration
+shrinks fourfold. The folding node then carries about 43 fF, and removing one
+part at a time (development runs of 2026-12-25 02:31 to 02:36 UTC) gives:
+
+.. list-table:: Folding node at tt, pair 6/0.25 um, cascode at 16.5 uA
+   :header-rows: 1
+
+   * - Part
+     - Capacitance (fF)
+     - Lag at 50 MHz (mrad)
+   * - 20/2 um sink (5 fingers of 5/2 um at 27.5 uA)
+     - about 17
+     - 13
+   * - neutralizing capacitor, 3/0.13 um PMOS
+     - about 4.5
+     - 3.4
+   * - wiring
+     - 5
+     - 3.9
+   * - pair and dummy drains, cascode source
+     - about 16
+     - 12.6
+
+With an ideal current source in place of the sink, the lag is 14.3 mrad and
+the gain 54.8 dB, so the sink dominates both figures. Its drain sits only 50
+to 60 mV above its Vdsat, which costs intrinsic drain capacitance and output
+conductance at once.
+
+Attempts. Each was run at the five locked corners and the four crossings
+(development runs of 02:38 to 02:50 UTC):
+
+1. Pair 6/0.25 um, dummy halves 3/0.25 um, neutralizer half the pair's
+   width, sinks and cascodes as before. Lag 34.2 to 49.6 mrad, gain 32.9 to
+   40.1 dB.
+2. As 1, with 16.5 uA in each cascode branch instead of 11 uA: sinks of five
+   5/2 um fingers of the vbn replica, loads of five tail fingers, 6/0.15 um
+   NMOS and 12/0.5 um PMOS cascodes at the replicas' densities. Lag 26.0 to
+   37.7 mrad, gain 31.0 to 38.4 dB.
+3. As 2, with sinks of 2.5/1 um fingers, the vbn replica (xm29) and the g2
+   unit's sink following, the pair in two fingers and a 1.25 um MIM
+   neutralizer. Lag 16.5 to 24.9 mrad, gain 29.4 to 37.1 dB. Sinks of
+   1.25/0.5 um fingers gave 12.6 to 20.6 mrad, but the unit's offset current
+   rose to 669 nA (sigma of 40 draws at tt, ``tools/unit/mismatch.py``),
+   which puts node A near 55 mV at 3 sigma against 30 mV. Longer NMOS
+   cascodes (0.25 to 0.5 um, vbcn replica following) added 3.6 to 20 mrad of
+   lag at tt for 1.2 to 3.9 dB of gain.
+
+Attempt 3 is the best unit of this revision, with the cascode branches trimmed to 15.4 uA
+(sink fingers 2.4/1 um, load fingers 3.68/2 um), because at 16.5 uA the power
+run gave 3.620 mW at tt (run of 02:54 UTC) against the 3.6 mW budget. The MIM
+neutralizer leaves 4 nS of G at 50 MHz in an off unit at tt. Its offset
+current is 366 nA against 155 nA before (40 draws at tt each: sink 293 nA,
+pair and dummy 98 nA, loads 35 nA). The unit at each corner (runs of
+03:34 UTC), with the loss taken at the largest output conductance between 25
+and 100 MHz, for 19 units on each of nodes A and B at 1.5 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G (uS)
+     - Lag at 50 MHz (mrad)
+     - Folding node (mrad)
+     - Gain, 1 MHz / 25 to 100 MHz (dB)
+     - Loss, A and B (MHz)
+     - Supply current of unit and bias (uA)
+   * - tt
+     - 42.31
+     - 20.8
+     - 25.8
+     - 34.2 / 33.6
+     - 3.57
+     - 145.3
+   * - slow
+     - 38.05
+     - 26.5
+     - 32.8
+     - 36.3 / 35.4
+     - 2.60
+     - 93.6
+   * - fast
+     - 47.10
+     - 17.8
+     - 21.5
+     - 33.1 / 32.7
+     - 4.40
+     - 205.2
+   * - slow_bcs
+     - 45.18
+     - 23.4
+     - 26.3
+     - 35.3 / 34.7
+     - 3.35
+     - 119.6
+   * - fast_wcs
+     - 39.59
+     - 19.3
+     - 26.5
+     - 33.4 / 32.8
+     - 3.66
+     - 162.3
+   * - fast, 1.08 V
+     - 45.36
+     - 17.2
+     - 23.0
+     - 30.5 / 30.0
+     - 5.77
+     - 187.2
+   * - fast, -40 C
+     - 48.93
+     - 19.3
+     - 22.4
+     - 36.8 / 36.3
+     - 3.01
+     - 152.7
+   * - slow, 85 C
+     - 37.07
+     - 18.3
+     - 29.5
+     - 29.8 / 29.1
+     - 5.26
+     - 135.6
+   * - slow, 1.32 V
+     - 40.19
+     - 22.1
+     - 29.4
+     - 37.5 / 36.7
+     - 2.37
+     - 108.5
+
+The lag target of 20 mrad is missed at tt, slow, slow_bcs and slow at 1.32 V,
+and the gain of 55 dB and the loss of 0.8 MHz are missed everywhere. The old
+unit gave 33.4 to 40.7 dB, and its output conductance at 50 MHz was 0.40 to
+1.02 uS against 0.59 to 1.43 uS now, so the loss grew by about half.
+
+Headroom from the same runs, Vds over Vdsat in volts, and gm/Id (1/V) in
+brackets. The steering switch column is the switch's drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail
+     - Switch drop
+     - Sink
+     - NMOS cascode
+     - PMOS cascode
+     - Load
+   * - tt
+     - 0.283 / 0.187 (10)
+     - 0.009
+     - 0.220 / 0.153 (14)
+     - 0.170 / 0.136 (19)
+     - 0.539 / 0.157 (13)
+     - 0.272 / 0.187 (10)
+   * - slow
+     - 0.215 / 0.139 (14)
+     - 0.008
+     - 0.169 / 0.115 (19)
+     - 0.130 / 0.104 (25)
+     - 0.602 / 0.116 (18)
+     - 0.178 / 0.139 (13)
+   * - fast
+     - 0.355 / 0.232 (8)
+     - 0.010
+     - 0.228 / 0.194 (10)
+     - 0.253 / 0.159 (16)
+     - 0.574 / 0.194 (10)
+     - 0.265 / 0.232 (8)
+   * - slow_bcs
+     - 0.206 / 0.150 (12)
+     - 0.010
+     - 0.177 / 0.121 (18)
+     - 0.118 / 0.108 (23)
+     - 0.595 / 0.124 (16)
+     - 0.191 / 0.150 (12)
+   * - fast_wcs
+     - 0.367 / 0.215 (9)
+     - 0.008
+     - 0.218 / 0.184 (11)
+     - 0.271 / 0.156 (17)
+     - 0.578 / 0.183 (11)
+     - 0.253 / 0.215 (8)
+   * - fast, 1.08 V
+     - 0.250 / 0.226 (8)
+     - 0.011
+     - 0.209 / 0.190 (11)
+     - 0.158 / 0.160 (16)
+     - 0.458 / 0.190 (11)
+     - 0.254 / 0.226 (8)
+   * - fast, -40 C
+     - 0.351 / 0.159 (11)
+     - 0.007
+     - 0.218 / 0.126 (17)
+     - 0.237 / 0.117 (21)
+     - 0.611 / 0.133 (15)
+     - 0.253 / 0.159 (11)
+   * - slow, 85 C
+     - 0.217 / 0.210 (9)
+     - 0.012
+     - 0.218 / 0.177 (12)
+     - 0.111 / 0.148 (18)
+     - 0.468 / 0.177 (12)
+     - 0.283 / 0.210 (9)
+   * - slow, 1.32 V
+     - 0.320 / 0.145 (13)
+     - 0.007
+     - 0.199 / 0.118 (18)
+     - 0.217 / 0.104 (24)
+     - 0.697 / 0.120 (17)
+     - 0.208 / 0.145 (13)
+
+Every current source and cascode keeps at least 0.1 V and every switch drops
+less than 25 mV. The NMOS cascode falls below its Vdsat at slow and 85 C and
+at fast and 1.08 V, as it did in the old unit (0.121 V against 0.149 V at slow
+and 85 C), and those two crossings lose the most gain.
+
+The lead. The smaller pair removes about 0.36 pF from each of nodes A and B,
+which raised f0 at g1 0000 at the fast corner to 29.5 MHz (tuning run of
+02:43 UTC). The MIM halves of C1 and C2 are now 18.54 and 18.57 um square
+(about 0.51 pF each), which restores the node capacitance. The series rppd
+was then sized on the filter (schematic, 5 fF on each folding node):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rppd, 2 um wide (start, UTC)
+     - Decay ratio, slow_bcs
+     - Narrowest bandwidth, fast_wcs (MHz)
+     - Narrowest bandwidth, slow at 85 C (MHz)
+   * - 4.7 um, MIM halves as before (02:41)
+     - 0.055
+     - 13.57
+     -
+   * - 1.5 um (02:45)
+     - 0.165
+     - 9.27
+     -
+   * - 0.6 um (02:49)
+     - 0.381
+     - 7.37
+     - 8.26
+   * - 0.5 um, cascodes trimmed to 15.4 uA (03:03)
+     - 0.482
+     - 6.87
+     - 7.70
+
+No length holds both rows with margin. The rppd is 0.5 um long, a lead of
+8.5 to 13.0 mrad at 50 MHz (0.80 to 1.23 of its tt value over the passive
+corners, from AC runs of biquad_nodes alone at 03:33 UTC with 0.54 pF of
+device capacitance on the node). Against the lags above, with the buffer's 1.3 mrad, the net phase
+per integrator is a lag of 7.0 to 15.9 mrad, outside the window of 5 mrad of
+lag to 8 mrad of lead at every corner. The loop is damped by the loss instead.
+A lead that keeps slow_bcs at 5 mrad of lag needs 23.8 mrad at tt, and one
+that keeps slow at 85 C within 8 mrad of lead allows at most 23.1 mrad, so the
+window stays shut by 0.7 mrad, and a lead of that size would widen the
+narrowest bandwidth far past 8 MHz, as the 1.5 um run shows.
+
+The filter's rows on the schematic, with this unit, 5 fF on each folding node
+and the 0.5 um rppd (``signoff sim signoff/biquad.toml BENCH --schematic
+--corner C``, runs of 03:03 to 03:37 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Status
+   * - decay ratio, g1 1111, g2 0000
+     - 0.252 tt, 0.338 slow, 0.237 fast, 0.482 slow_bcs, 0.157 fast_wcs
+     - met
+   * - decay ratio, fast at -40 C
+     - 0.440 at 1.08 V, 0.400 at 1.32 V
+     - met
+   * - f0 at g1 0000 and 1111
+     - 15.58 to 22.54 MHz and 70.33 to 100.0 MHz
+     - met
+   * - narrowest bandwidth
+     - 7.00 tt, 4.83 slow, 9.33 fast, 7.13 slow_bcs, 6.87 fast_wcs
+     - missed at fast
+   * - narrowest bandwidth at the crossings
+     - 7.70 slow at 85 C, 10.30 fast at 1.08 V, 5.45 slow at 1.32 V
+     - missed at fast and 1.08 V
+   * - widest bandwidth
+     - 18.67 MHz at slow (21.68 to 28.64 elsewhere)
+     - met
+   * - THD at slow
+     - -54.12 dBc
+     - met
+   * - CMFB phase margin
+     - 61.6 degrees at slow, 56.7 at tt
+     - met
+   * - power at tt
+     - 3.498 mW
+     - met
+   * - f0 steps at tt, 10 samples
+     - 0.9794 to 1.0179 of the ideal step
+     - met
+   * - output offset at tt, 30 samples
+     - 5.81 mV at 3 sigma
+     - met
+   * - node A offset at tt, same samples
+     - 23.8 mV at 3 sigma (sigma 7.93 mV)
+     - within 30 mV
+
+The benches give Newton a start on gm1's unit tails by the extracted net
+names (see The extracted gm1 in the filter), which the schematic lacks, and an
+unknown name in a .nodeset line stops ngspice. For these runs the generated
+guess files in build/layout held the schematic's tail names instead, and the
+CMFB figures come from the bench's deck with its CMFB sense nodes renamed the
+same way, run with ngspice directly. The distortion bench, the whole
+ringdown, bandwidth and tuning sets and the power run are the sign-off's
+own. The narrowest bandwidth at fast is set by the
+loss (4.40 MHz at fast, 5.77 MHz at fast and 1.08 V, where the sink keeps only
+19 mV above its Vdsat), since the net phase there is already a lag.
+
+The bias and the g2 unit follow the sink. The vbn replica's sink (xm29) is
+four fingers of 2.5/1 um and each g2 sink one such finger, so the sink-to-tail
+ratios hold. With the drawn bias's 20/2 um replica, vbn is too low for the new
+g2 sink, and the unit deck's cmc line runs to the rail (``tools/unit/unit.py
+--unit cells/gm2_unit.spice --subckt gm2_unit``, 03:41 UTC). The bias script
+draws the replica in four 2.5/1 um fingers with one line of its size table and
+its sink row split, and that bias passed DRC, LVS and start-up (1.222 us at
+slow) in a trial configuration (``signoff run signoff/bias.toml``, 03:33 UTC).
+The gm1 layout drew this unit's device list with 4.38 and 4.48 fF on the
+folding nodes, but its CMFB margin fell to 57.1 to 63.8 degrees over the five
+corners (see 'Wiring of the drawn unit').
+
+This unit is not in the circuit. The circuit keeps the unit of 'Folding-node
+pole' and 'Sink in triode', because this one misses the narrowest bandwidth at
+fast and at fast and 1.08 V, which the present unit meets. Its device list,
+W/L in um and fingers: pair 6/0.25 in 2 fingers, dummy halves 3/0.25, MIM
+neutralizers 1.25 um square, sinks 12/1 in 5 fingers, NMOS cascodes 6/0.15,
+PMOS cascodes 12/0.5 in 3 fingers, loads 18.4/2 in 5 fingers, cmc devices
+2/0.5, tails 16/2 in 4 fingers, switches 4/0.13 in 2 fingers, degeneration
+rppd 0.5/17, C1 and C2 halves 18.54 and 18.57 um square with a 2/0.5 um series
+rppd.
+
+What the numbers point to. The NMOS stack between the outputs at vcm (0.295 V
+at slow_bcs, 0.328 V at slow and 85 C) and ground holds the sink and the
+cascode close to saturation (56 and 10 mV above Vdsat at slow_bcs, 19 mV and
+2 mV below at fast and 1.08 V), so the unit's gain stays at 29 to 38 dB for
+every sizing tried here, and a sink small enough for the lag
+target raises the output conductance and node A's offset. The loss, not the
+lag, now limits the narrowest bandwidth. A gain of 55 dB needs a boosted NMOS
+cascode or a higher core common mode, for example the pair wells tied to
+their sources with vcm following in the bias.

@@ -62,5 +62,38 @@ class Records(unittest.TestCase):
             unit.read_complex("/nonexistent/g.txt")
 
 
+UNIT = """* unit
+.subckt gm1_unit inp inn outp outn en cmc vbp vbn vbcn vbcp vdd vss
+xmn1 fp vbn vss vss sg13_lv_nmos w=12u l=1u ng=5
+xmn2 fn vbn vss vss sg13_lv_nmos w=12u l=1u ng=5
+.ends gm1_unit
+"""
+
+
+class Wiring(unittest.TestCase):
+    def test_loads_sit_inside_the_unit(self):
+        lines = unit.with_wiring(UNIT, 5e-15).splitlines()
+        ends = lines.index(".ends gm1_unit")
+        self.assertEqual(lines[ends - 2], "xwirefp fp vss cparasitic c=5f")
+        self.assertEqual(lines[ends - 1], "xwirefn fn vss cparasitic c=5f")
+
+    def test_value_is_in_femtofarads(self):
+        text = unit.with_wiring(UNIT, 2.5e-14)
+        self.assertIn("c=25f", text)
+        self.assertNotIn("c=5f", text)
+
+    def test_unknown_node_fails(self):
+        with self.assertRaises(SystemExit):
+            unit.with_wiring(UNIT.replace(" fn ", " fx "), 5e-15)
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(SystemExit):
+            unit.with_wiring(UNIT, 5e-15, subckt="gm2_unit")
+
+    def test_missing_ends_fails(self):
+        with self.assertRaises(SystemExit):
+            unit.with_wiring(UNIT.replace(".ends gm1_unit", ""), 5e-15)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -111,6 +111,8 @@ def main(argv):
     parser.add_argument("--keep", default="all", help="comma-separated groups that keep their mismatch")
     parser.add_argument("--off", action="store_true", help="unit disabled")
     parser.add_argument("--unit", default=os.path.join(unit.ROOT, "cells", "gm1_unit.spice"))
+    parser.add_argument("--bias", default=os.path.join(unit.ROOT, "build", "layout", "bias_merged.spice"),
+                        help="bias netlist, the extraction by default (make extract)")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -120,7 +122,7 @@ def main(argv):
             raise SystemExit(f"mismatch: unknown group {group}, expected one of {', '.join(GROUPS)}")
     setting = unit.corner_settings(args.corner, [])
     text = masked(open(args.unit).read(), keep)
-    bias = os.path.join(unit.ROOT, "build", "layout", "bias_merged.spice")
+    bias = os.path.abspath(args.bias)
     enable = "0" if args.off else "{vdd}"
     values = []
     for seed in range(1, args.samples + 1):

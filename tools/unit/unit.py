@@ -148,6 +148,25 @@ wrdata h.txt h
 """
 
 
+def with_wiring(text, capacitance, subckt="gm1_unit", nodes=("fp", "fn")):
+    """Put an estimated wire load on each named node of the unit, ahead of its .ends."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", subckt]), None)
+    if start is None:
+        raise SystemExit(f"unit: no subcircuit {subckt} to load")
+    end = next((index for index in range(start, len(lines))
+                if lines[index].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise SystemExit(f"unit: subcircuit {subckt} has no .ends")
+    body = " ".join(lines[start + 1:end]).split()
+    for node in nodes:
+        if node not in body:
+            raise SystemExit(f"unit: node {node} is not in {subckt}")
+    loads = [f"xwire{node} {node} vss cparasitic c={capacitance * 1e15:g}f" for node in nodes]
+    return "\n".join(lines[:end] + loads + lines[end:]) + "\n"
+
+
 def read_complex(path):
     rows = []
     with open(path) as handle:
@@ -199,6 +218,8 @@ def main(argv):
     parser.add_argument("--param", default="", help="unit instance parameters, as name=value ...")
     parser.add_argument("--loop", default="", help="DEVICE:NODE, open the booster loop at that terminal of the device")
     parser.add_argument("--bare", action="store_true", help="print no device operating points")
+    parser.add_argument("--fold-wire", type=float, default=0.0,
+                        help="estimated wiring on each folding node, in F (the drawn unit's budget is 5e-15)")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -209,6 +230,11 @@ def main(argv):
         handle.write(spiceinit())
     enable = "0" if args.off else "{vdd}"
     unit = os.path.abspath(args.unit)
+    if args.fold_wire:
+        text = with_wiring(open(unit).read(), args.fold_wire, args.subckt)
+        unit = os.path.join(folder, "unit_wired.spice")
+        with open(unit, "w") as handle:
+            handle.write(text)
     loop = ""
     if args.loop:
         device, gate = args.loop.split(":")
