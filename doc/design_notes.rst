@@ -2455,3 +2455,62 @@ target raises the output conductance and node A's offset. The loss, not the
 lag, now limits the narrowest bandwidth. A gain of 55 dB needs a boosted NMOS
 cascode or a higher core common mode, for example the pair wells tied to
 their sources with vcm following in the bias.
+
+Compact unit layout in the filter
+---------------------------------
+
+A second drawing of the present unit wires each folding node and output
+locally: the fn devices take the left half of each row and the fp devices the
+right half, mirrored, the fingers of a folding node or an output are joined by
+a short metal3 piece with a metal4 spine only between neighbouring rows, and
+wide fingers are contacted over their middle 0.8 um only. Extracted alone,
+the unit then carries 4.04 and 4.15 fF of wiring on fn and fp (21.27 and
+22.76 fF in the present drawing) and 2.10 and 2.21 fF on its outputs (14.18
+and 12.63 fF), and gm1 takes 72,298 um2 against 75,727 um2 (``signoff run
+signoff/gm1.toml`` of a trial clone, 03:10 UTC, SIGNOFF PASS, CMFB margin of
+gm1 alone 63.6 to 68.2 degrees against 79.5 to 85.4).
+
+In the filter, with the series rppd of C1 and C2 shortened from 12.6 and 12.5
+to 8.2 and 8.1 um for the smaller lag (the decomposition of 'Phase of the loop
+by term' on that drawing gave a unit lag of 50.2 to 65.0 mrad at 50 MHz
+against 71.8 to 96.2), the development runs of 03:44 to 03:53 UTC
+(``signoff sim signoff/biquad.toml BENCH --corner C``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Present drawing
+     - Compact drawing, rppd 8.2 and 8.1 um
+   * - decay ratio at slow_bcs
+     - 1.564
+     - 0.784
+   * - decay ratio at fast
+     - 0.551
+     - 0.359
+   * - decay ratio at fast, -40 C, 1.08 and 1.32 V
+     - 1.321 and 0.892
+     - 0.691 and 0.493
+   * - decay ratio at fast, 1.08 V
+     - 0.536
+     - 0.348
+   * - narrowest bandwidth at fast_wcs
+     - 7.64 MHz
+     - 7.93 MHz
+   * - widest bandwidth at slow
+     - 18.20 MHz
+     - 19.77 MHz
+   * - CMFB phase margin at tt
+     - 66.7 degrees
+     - 49.1 degrees, missed
+
+The ring decays faster at every corner, but the CMFB loop of node B loses its
+margin: the output wiring was most of node B's common-mode capacitance, since
+C1 and C2 are differential, and without it the loop's crossover at tt lies
+at 32 to 35 MHz (in gm1's own configuration it rose from 22 to 31 MHz). The compact drawing therefore stays out of the
+circuit until the CMFB loops get their own common-mode capacitance or a
+slower sense path, and the rppd keeps its length. With this drawing and the
+present unit the lead still cannot hold slow_bcs and fast_wcs together (the
+narrowest bandwidth at fast_wcs is within 0.08 MHz of its limit while the
+decay ratio at slow_bcs is 0.784), so the faster unit of 'A faster g1 unit'
+is needed as well.
