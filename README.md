@@ -199,7 +199,7 @@ LVS, extraction and the CMFB stability of gm1 alone, on the netlist that
 Magic extracts. The filter simulates both gm1 instances from that extraction:
 `make extract` writes it through `signoff extract`, merges each transistor's
 fingers into one multi-finger device (tools/merge_fingers.py; Magic writes
-1,657 finger devices, merged into 550, which halves the time of a run) and
+1,682 finger devices, merged into 553, which halves the time of a run) and
 writes the starting guesses of the 38 unit tails, which the benches include
 (tools/gm1_guesses.py). signoff/biquad.toml names the merged netlist as gm1's
 extracted view, and no bench includes gm1's schematic. The picture is written by
