@@ -164,7 +164,7 @@ Electrical characteristics
 
 .. datasheet table begin
 
-From the run ``signoff run signoff/biquad.toml`` of 2026-12-25 02:23 UTC. Typical is the
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-25 04:15 UTC. Typical is the
 tt corner. The least and greatest are taken over the five corners, or over the
 mismatch samples where the condition names them. tools/datasheet.py writes this
 table from the run's values.
@@ -395,7 +395,7 @@ joined to the filter in a layout.
 Known limits
 ------------
 
-The rows below are missed in the clean-clone run of 2026-12-25 02:02 UTC
+The rows below are missed in the clean-clone run of 2026-12-25 03:55 UTC
 (the run of the electrical table) and stand open. Read them before you
 use the filter at its extremes.
 
@@ -406,7 +406,7 @@ use the filter at its extremes.
      - Where it misses
      - What it means for you
    * - loop decay ratio at g1 1111, g2 0000
-     - fast and slow_bcs corners, fast at -40 C
+     - fast and slow_bcs corners, fast at -40 C, fast at 85 C and 1.08 V
      - the top g1 words ring at the narrowest bandwidths. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain of 1.8 to 5.8 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there
    * - output noise over the passband (stretch)
      - tt
