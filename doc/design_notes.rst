@@ -2514,3 +2514,13 @@ present unit the lead still cannot hold slow_bcs and fast_wcs together (the
 narrowest bandwidth at fast_wcs is within 0.08 MHz of its limit while the
 decay ratio at slow_bcs is 0.784), so the faster unit of 'A faster g1 unit'
 is needed as well.
+
+A MIM of 13 um square (about 0.25 pF) from each side of node B to ground, in
+place of the output wiring that the compact drawing removed, brings node B's
+CMFB crossover at tt back to 29 to 31 MHz, and the margin to 56.4 degrees at
+tt and 61.2 at slow, with f0 at g1 0000 at 20.55 MHz at fast, a narrowest
+bandwidth of 7.42 MHz at fast_wcs and a decay ratio of 0.789 at slow_bcs
+(development runs of 2026-12-25 04:20 to 04:30 UTC). The margin at tt is
+1.4 degrees above the row and 8.6 below the design target of 65 degrees, so
+this trial is not in the circuit either; the other corners of the CMFB bench
+were not run with it.
