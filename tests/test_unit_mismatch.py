@@ -37,6 +37,17 @@ class Masked(unittest.TestCase):
     def test_capacitor_untouched(self):
         self.assertNotIn("mm_ok", device(mismatch.masked(UNIT, ["pair"]), "xcx1"))
 
+    def test_all_means_the_groups_in_the_unit(self):
+        print("mismatch: 'all' keeps only the groups that the unit has")
+        self.assertEqual(mismatch.present(UNIT), ["pair", "sink", "resistor"])
+        self.assertNotIn("booster", mismatch.present(UNIT))
+        text = mismatch.masked(UNIT, mismatch.present(UNIT))
+        self.assertNotIn("mm_ok=0", device(text, "xm1"))
+        self.assertNotIn("mm_ok=0", device(text, "xmn1"))
+
+    def test_unit_without_devices_has_no_group(self):
+        self.assertEqual(mismatch.present(".subckt gm1_unit a b\n.ends gm1_unit\n"), [])
+
     def test_group_missing_from_the_unit_fails(self):
         with self.assertRaises(SystemExit):
             mismatch.masked(UNIT, ["cascode"])

@@ -29,6 +29,12 @@ GROUPS = {
 }
 
 
+def present(text):
+    """Groups with at least one device in the unit, in the order of GROUPS."""
+    names = {line.split()[0] for line in text.splitlines() if line.split()}
+    return [group for group, devices in GROUPS.items() if names & set(devices)]
+
+
 def masked(text, keep):
     """Switch mismatch off on every device outside the kept groups."""
     kept = {name for group in keep for name in GROUPS[group]}
@@ -116,12 +122,13 @@ def main(argv):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    keep = list(GROUPS) if args.keep == "all" else args.keep.split(",")
+    source = open(args.unit).read()
+    keep = present(source) if args.keep == "all" else args.keep.split(",")
     for group in keep:
         if group not in GROUPS:
             raise SystemExit(f"mismatch: unknown group {group}, expected one of {', '.join(GROUPS)}")
     setting = unit.corner_settings(args.corner, [])
-    text = masked(open(args.unit).read(), keep)
+    text = masked(source, keep)
     bias = os.path.abspath(args.bias)
     enable = "0" if args.off else "{vdd}"
     values = []
