@@ -164,7 +164,7 @@ Electrical characteristics
 
 .. datasheet table begin
 
-From the run ``signoff run signoff/biquad.toml`` of 2026-12-25 04:15 UTC. Typical is the
+From the run ``signoff run signoff/biquad.toml`` of 2026-12-25 04:56 UTC. Typical is the
 tt corner. The least and greatest are taken over the five corners, or over the
 mismatch samples where the condition names them. tools/datasheet.py writes this
 table from the run's values.
@@ -395,7 +395,7 @@ joined to the filter in a layout.
 Known limits
 ------------
 
-The rows below are missed in the clean-clone run of 2026-12-25 03:55 UTC
+The rows below are missed in the clean-clone run of 2026-12-25 04:36 UTC
 (the run of the electrical table) and stand open. Read them before you
 use the filter at its extremes.
 

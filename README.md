@@ -69,7 +69,7 @@ the last column is the current source's drain-source voltage at the peak of
 ## Results
 
 <!-- results begin -->
-The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-25 04:15 UTC (verdict SIGNOFF OPEN), `signoff run signoff/gm1.toml` of 2026-12-25 04:03 UTC (verdict SIGNOFF PASS) and `signoff run signoff/bias.toml` of 2026-12-25 03:56 UTC (verdict SIGNOFF PASS), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances and the bias are the extracted layouts (Magic's netlists with their fingers merged), while the buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 and the bias extracted, and the bias's own row runs the bias extracted. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
+The tables come from the runs `signoff run signoff/biquad.toml` of 2026-12-25 04:56 UTC (verdict SIGNOFF OPEN), `signoff run signoff/gm1.toml` of 2026-12-25 04:44 UTC (verdict SIGNOFF PASS) and `signoff run signoff/bias.toml` of 2026-12-25 04:37 UTC (verdict SIGNOFF PASS), at the five locked corners tt, slow, fast, slow_bcs and fast_wcs and the project's crossing rows. In every transistor row of the filter both gm1 instances and the bias are the extracted layouts (Magic's netlists with their fingers merged), while the buffer, gm2 and its CMFB are schematics with estimated wire loads, so the sign-off's status column says 'on the schematic' for the mixed netlist. The function rows run the top cell, with tune_reg on the PDK's standard-cell transistors, and the model row compares the Python model with the transistors. gm1's own row runs gm1 and the bias extracted, and the bias's own row runs the bias extracted. tools/results.py writes them from build/signoff/NAME/spec/table.md. A row that is missed or not measured stands in signoff/pending.
 
 The filter, signoff/biquad.toml:
 
@@ -332,8 +332,8 @@ the unit tests of the measurement scripts, of the placement check and of the
 extraction and netlist tools, an operating point of the whole filter, and then
 `signoff run` on signoff/biquad.toml, signoff/gm1.toml and signoff/bias.toml
 at the five locked corners, and prints signoff/pending. The clean-clone run of
-.ci/run of 2026-12-25 03:55 UTC, with an empty HOME on this machine's 8 cores,
-took 20 min 24 s and 8,207 CPU seconds (``time``), passed its 315 unit tests,
+.ci/run of 2026-12-25 04:36 UTC, with an empty HOME on this machine's 8 cores,
+took 20 min 34 s and 8,274 CPU seconds (``time``), passed its 317 unit tests,
 and ended with SIGNOFF OPEN for the filter (only the rows in signoff/pending
 open) and SIGNOFF PASS for gm1 and for the bias; every planted fault was
 caught.
