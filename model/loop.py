@@ -1,10 +1,14 @@
 """Phase of the loop by term"""
 
 import math
+import os
+import tomllib
 
 import numpy as np
 
 from model.biquad import Array, Filter, ModelError, TwoPort, interpolate
+
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "biquad.limits.toml")
 
 # the ringdown row compares swings seven periods apart
 DECAY_PERIODS = 7
@@ -12,10 +16,24 @@ DECAY_PERIODS = 7
 # frequency at which the phase terms are stated
 REFERENCE_HZ = 50e6
 
+
+def locked_limit(row, bound, path=LIMITS):
+    """A bound (min or max) of a row of the locked limits, so the model judges by the sign-off's own figure."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"limits of {row}: {error}")
+    entries = [entry for entry in limits.get("spec", []) if entry.get("name") == row]
+    if len(entries) != 1 or not isinstance(entries[0].get(bound), (int, float)):
+        raise ModelError(f"{path} has no single {bound} for the row {row}")
+    return float(entries[0][bound])
+
+
 # limits of the rows that the loop's phase decides
-DECAY_LIMIT = 0.5
-NARROWEST_LIMIT_HZ = 8e6
-WIDEST_LIMIT_HZ = 18e6
+DECAY_LIMIT = locked_limit("loop_stability", "max")
+NARROWEST_LIMIT_HZ = locked_limit("bandwidth_narrowest", "max") * 1e6
+WIDEST_LIMIT_HZ = locked_limit("bandwidth_widest", "min") * 1e6
 
 # code pairs of the rows
 DECAY_CODE = (15, 0)
@@ -25,7 +43,8 @@ WIDE_G2 = 15
 
 
 def decay_ratio(bandwidth, f0):
-    """Later over earlier swing of a ring whose poles give a -3 dB bandwidth, negative where it grows."""
+    """Later over earlier swing of a ring whose poles give a -3 dB bandwidth; a negative bandwidth, for
+    poles in the right half-plane, gives a ratio above 1."""
     return math.exp(-DECAY_PERIODS * math.pi * bandwidth / f0)
 
 
@@ -144,25 +163,29 @@ def with_buffer(model, frequency, conductance, capacitance, tolerance=0.05):
     return Filter(model.gm1, model.gm2, model.node_a, model.node_b, buffer, model.buffer_gain)
 
 
-def bandwidth(model, g1, g2, points=3000):
+def bandwidth(model, g1, g2, points=3000, widenings=4):
     """-3 dB bandwidth and f0, with the peak resolved on a grid about its own width.
 
     A ring that barely decays has a peak far narrower than the model's own grid, so the edges are
-    taken again on a grid four bandwidths wide.
+    taken again on a grid four bandwidths wide, doubled while an edge lies outside it.
     """
     width, _ = model.bandwidth(g1, g2)
     f0 = model.f0(g1, g2)
     span = max(4 * width, 0.01 * f0)
-    grid = np.linspace(max(f0 - span, model.frequency[0]), min(f0 + span, model.frequency[-1]), points)
-    magnitude = np.abs(model.response(grid, g1, g2))
-    peak = int(np.argmax(magnitude))
-    if peak == 0 or peak == points - 1:
-        raise ModelError(f"g1 {g1:04b} g2 {g2:04b}: the response peaks at the end of its grid")
-    level = magnitude[peak] / math.sqrt(2)
-    below = np.nonzero(magnitude[:peak] < level)[0]
-    above = np.nonzero(magnitude[peak:] < level)[0]
-    if len(below) == 0 or len(above) == 0:
-        return width, f0
+    for _ in range(widenings + 1):
+        grid = np.linspace(max(f0 - span, model.frequency[0]), min(f0 + span, model.frequency[-1]), points)
+        magnitude = np.abs(model.response(grid, g1, g2))
+        peak = int(np.argmax(magnitude))
+        if peak == 0 or peak == points - 1:
+            raise ModelError(f"g1 {g1:04b} g2 {g2:04b}: the response peaks at the end of its grid")
+        level = magnitude[peak] / math.sqrt(2)
+        below = np.nonzero(magnitude[:peak] < level)[0]
+        above = np.nonzero(magnitude[peak:] < level)[0]
+        if len(below) and len(above):
+            break
+        span *= 2
+    else:
+        raise ModelError(f"g1 {g1:04b} g2 {g2:04b}: a -3 dB edge lies outside {span / 1e6:.3g} MHz of f0")
     i, j = below[-1], peak + above[0]
     lower = np.interp(level, [magnitude[i], magnitude[i + 1]], [grid[i], grid[i + 1]])
     upper = np.interp(level, [magnitude[j], magnitude[j - 1]], [grid[j], grid[j - 1]])

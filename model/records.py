@@ -179,6 +179,12 @@ def codes(corners):
     print(f"records: f0 at g2 {G2_WORD:04b} in {path}")
 
 
+def bench_span(rows, bench):
+    """The first and last run of the bench figures set beside the model, for the record's header."""
+    runs = sorted(bench[(row["corner"], "decay_ratio")][3] for row in rows if row["bench"] is not None)
+    return f", runs of {runs[0]} to {runs[-1]}" if runs else ", none set beside the model"
+
+
 def code_map(names, bench_record, schematic=False, out=RUNS):
     """Decay ratio and both bandwidths of all 256 code pairs, and each row's phase limit, at every corner.
 
@@ -233,7 +239,7 @@ def code_map(names, bench_record, schematic=False, out=RUNS):
         f"# CPU: ngspice {ngspice:.0f} s, model {python:.0f} s",
         "# corners: " + ", ".join(admittance.describe(name) for name in names),
         f"# buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv), "
-        f"bench decay ratios from {os.path.relpath(bench_record, ROOT)}",
+        f"bench decay ratios from {os.path.relpath(bench_record, ROOT)}" + bench_span(rows, bench),
     ]
     os.makedirs(out, exist_ok=True)
     path = os.path.join(out, "model_map.csv")
@@ -474,7 +480,7 @@ def main():
     command.add_argument("--png", default=os.path.join(ROOT, "doc", "model_steps.png"))
     command = commands.add_parser("noise", help="output noise against the g1 word")
     command.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    command.add_argument("--bench-uvrms", default="289.7 (sign-off run of 2026-12-24 01:08 UTC)",
+    command.add_argument("--bench-uvrms", default="282.73 (clean-clone sign-off run of 2026-12-25 04:36 UTC)",
                          help="the noise bench's figure, for the record")
     options = parser.parse_args()
 

@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "tests"))
 import admittance  # noqa: E402
 import decomposition  # noqa: E402
 import loop_benches  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, records  # noqa: E402
 from model.biquad import ModelError  # noqa: E402
 from test_loop import FREQUENCY, LAG, known_filter  # noqa: E402
 
@@ -93,7 +93,8 @@ class BenchFigures(unittest.TestCase):
 
     def test_bad_records_fail(self):
         for name in ("loop_benches_record_garbled.csv", "loop_benches_record_figure.csv",
-                     "loop_benches_record_foreign.csv", "loop_benches_record_none.csv"):
+                     "loop_benches_record_foreign.csv", "loop_benches_record_none.csv",
+                     "loop_benches_record_twice.csv"):
             with self.assertRaises(loop_benches.BenchError, msg=name):
                 loop_benches.read(os.path.join(CASES, name))
 
@@ -103,6 +104,21 @@ class BenchFigures(unittest.TestCase):
         self.assertEqual(figures["fast"]["decay_bench"], 0.5512)
         self.assertIsNone(figures["slow"]["decay_bench"])
         self.assertEqual(decomposition.text("decay_bench", None), "not run")
+
+    def test_map_names_its_bench_runs(self):
+        bench = loop_benches.read(os.path.join(CASES, "loop_benches_record.csv"))
+        rows = [{"corner": "fast temp=-40", "bench": 0.8922}, {"corner": "fast", "bench": 0.5512},
+                {"corner": "tt", "bench": None}]
+        self.assertEqual(records.bench_span(rows, bench), ", runs of 2026-12-25 02:36 UTC to 2026-12-25 02:36 UTC")
+        self.assertEqual(records.bench_span(rows[2:], bench), ", none set beside the model")
+
+    def test_bench_runs_first_and_last(self):
+        print("decomposition: first and last bench run of the corners compared")
+        path = os.path.join(CASES, "loop_benches_record.csv")
+        self.assertEqual(decomposition.benches(path, ["fast", "slow"])["runs"],
+                         ("2026-12-25 02:36 UTC", "2026-12-25 02:40 UTC"))
+        self.assertEqual(decomposition.benches(path, ["slow"])["runs"], ("2026-12-25 02:40 UTC",) * 2)
+        self.assertIsNone(decomposition.benches(path, ["tt"])["runs"])
 
 
 class AdmittanceRecord(unittest.TestCase):

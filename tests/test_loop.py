@@ -66,6 +66,31 @@ class DecayRatio(unittest.TestCase):
             loop.bandwidth_for_ratio(0, 70e6)
 
 
+class LockedLimits(unittest.TestCase):
+    CASES = os.path.join(ROOT, "tests", "cases")
+
+    def test_rows_of_a_known_file(self):
+        print("loop: row limits read from a limits file")
+        path = os.path.join(self.CASES, "loop_limits.toml")
+        self.assertEqual(loop.locked_limit("loop_stability", "max", path), 0.4)
+        self.assertEqual(loop.locked_limit("bandwidth_widest", "min", path), 17.0)
+
+    def test_project_limits_are_the_locked_rows(self):
+        self.assertEqual(loop.DECAY_LIMIT, 0.5)
+        self.assertEqual((loop.NARROWEST_LIMIT_HZ, loop.WIDEST_LIMIT_HZ), (8e6, 18e6))
+
+    def test_other_bound_missing_row_and_twice_named_row_fail(self):
+        path = os.path.join(self.CASES, "loop_limits.toml")
+        for row, bound in (("loop_stability", "min"), ("thd", "max"), ("bandwidth_narrowest", "max")):
+            with self.assertRaises(ModelError):
+                loop.locked_limit(row, bound, path)
+
+    def test_missing_and_garbled_files_fail(self):
+        for name in ("loop_limits_missing.toml", "loop_limits_garbled.toml"):
+            with self.assertRaises(ModelError):
+                loop.locked_limit("loop_stability", "max", os.path.join(self.CASES, name))
+
+
 class ExcessLag(unittest.TestCase):
 
     def test_negative_transadmittance(self):

@@ -129,12 +129,17 @@ def dominant(rows, reference="tt"):
 
 
 def benches(path, names):
-    """Bench figures by corner, or None where no bench ran there."""
+    """Bench figures by corner, or None where no bench ran there, and the first and last run that gave them.
+
+    The record does not know the netlist that its runs simulated, so the runs' times go into the
+    decomposition's header, where a bench older than the circuit shows.
+    """
     try:
         found = loop_benches.read(path)
     except loop_benches.BenchError as error:
         raise DecompositionError(str(error))
-    figures = {}
+    runs = sorted(entry[3] for (name, _), entry in found.items() if name in names)
+    figures = {"runs": (runs[0], runs[-1]) if runs else None}
     for name in names:
         for figure, key, scale in (("decay_ratio", "decay_bench", 1), ("narrowest", "narrowest_bench", 1e6),
                                    ("widest", "widest_bench", 1e6)):
@@ -198,8 +203,10 @@ def main(argv):
         raise DecompositionError(str(error))
     # the benches simulate the extracted gm1, so a run on the schematic is not compared with them
     bench = benches(args.benches, names)
+    bench_runs = bench.pop("runs")
     if args.schematic:
         bench = {name: dict.fromkeys(figures, None) for name, figures in bench.items()}
+        bench_runs = None
 
     started = datetime.datetime.now(datetime.timezone.utc)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -233,7 +240,8 @@ def main(argv):
                        "gm1 extracted (build/layout/gm1_merged.spice)") +
         ", bias extracted (build/layout/bias_merged.spice), gm2, cmfb, buffer and the C1 and C2 networks schematic",
         f"buffer's admittance from the admittance run of {buffer_run.split(',')[0]} (runs/admittance.csv)",
-        "bench figures from runs/loop_benches.csv",
+        "bench figures from runs/loop_benches.csv, " +
+        (f"runs of {bench_runs[0]} to {bench_runs[1]}" if bench_runs else "none compared"),
         "phases at 50 MHz, lag positive for the unit, the array and the buffer, lead positive for C1, C2 and the net; "
         f"the unit is one switched unit's share of gm1 (word 1111 less 0000, over 15); the bit 0 unit is gm1 "
         f"at word 0001 less 0000, split at its folding nodes {' and '.join(args.fold)} into the folding node and the pair; the array is gm1 at word 1111; the reverse lead is the array's y21 - y12 against its y21; "

@@ -124,6 +124,8 @@ def read(path=RECORD):
             value = float(fields[2])
         except ValueError:
             raise BenchError(f"{path}: table line {number} has a value that is not a number")
+        if (fields[0], fields[1]) in found:
+            raise BenchError(f"{path}: table line {number} gives {fields[0]} {fields[1]} a second time")
         found[(fields[0], fields[1])] = (value, fields[3], fields[4], fields[5])
     return found
 

@@ -1,0 +1,2 @@
+[[spec]
+name = "loop_stability"
