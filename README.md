@@ -332,8 +332,8 @@ the unit tests of the measurement scripts, of the placement check and of the
 extraction and netlist tools, an operating point of the whole filter, and then
 `signoff run` on signoff/biquad.toml, signoff/gm1.toml and signoff/bias.toml
 at the five locked corners, and prints signoff/pending. The clean-clone run of
-.ci/run of 2026-12-25 04:36 UTC, with an empty HOME on this machine's 8 cores,
-took 20 min 34 s and 8,274 CPU seconds (``time``), passed its 317 unit tests,
+.ci/run of 2026-12-25 05:03 UTC, with an empty HOME on this machine's 8 cores,
+took 21 min 1 s and 8,334 CPU seconds (``time``), passed its 323 unit tests,
 and ended with SIGNOFF OPEN for the filter (only the rows in signoff/pending
 open) and SIGNOFF PASS for gm1 and for the bias; every planted fault was
 caught.
