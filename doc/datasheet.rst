@@ -4,11 +4,15 @@ dormer-biquad datasheet
 dormer-biquad is a programmable second-order Gm-C bandpass filter for the IF
 strip of a low-IF receiver, on IHP SG13G2 with sg13_lv devices. A 4-bit g1 word
 moves the centre frequency f0 across 25 to 60 MHz at every process, supply and
-temperature corner, and a 4-bit g2 word sets the -3 dB bandwidth independently
-of f0. The gain at f0 is close to the buffer's gain at every code pair, because
-the input transconductor is a copy of the damping transconductor. You load both
-words through a small synchronous register (tune_reg), which changes them on
-one clock edge, so the filter never sees a mixed code.
+temperature corner, and a 4-bit g2 word sets the -3 dB bandwidth without moving
+f0. At a fixed g2 word the bandwidth falls as f0 rises, because the integrators'
+phase lag narrows it more at higher frequency: from 14.9 MHz at g1 0000 to
+12.1 MHz at g1 1111 at typical with g2 1000 (tools/response.py, run of
+2026-12-25 02:46 UTC). The gain at f0 is close to the buffer's gain at every
+code pair, because the input transconductor is a copy of the damping
+transconductor. You load both words through a small synchronous register
+(tune_reg), which changes them on one clock edge, so the filter never sees a
+mixed code.
 
 Each transconductor is a fixed section of 4 units plus binary groups of 1, 2, 4
 and 8 units. A unit that is switched off steers its tail current into a dummy
@@ -407,7 +411,7 @@ use the filter at its extremes.
      - What it means for you
    * - loop decay ratio at g1 1111, g2 0000
      - fast and slow_bcs corners, fast at -40 C, fast at 85 C and 1.08 V
-     - the top g1 words ring at the narrowest bandwidths. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain of 1.8 to 5.8 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there
+     - the top g1 words ring at the narrowest bandwidths. At g1 1111, g2 0000 the ring grows, so the filter oscillates, at slow_bcs (decay ratio 1.564) and at the fast corner, -40 C and 1.08 V (1.321): g1 1111 with g2 0000 must not be used there. With slow transistors and low-value passives the model finds poles in the right half-plane at g1 1101 to 1111 with g2 0000 and at 1110 and 1111 with g2 0001, and a peak gain of 1.8 to 5.8 (5 to 15 dB) at g1 1111 for g2 0011 to 1000 (runs/model_codes.csv), so those code pairs must not be used there either
    * - output noise over the passband (stretch)
      - tt
      - about 283 uVrms against the 250 uVrms aimed for

@@ -4,7 +4,11 @@ dormer-biquad is a digitally programmable second-order Gm-C bandpass filter for
 the IF strip of a low-IF receiver, on IHP SG13G2 with sg13_lv devices from a
 single 1.08 to 1.32 V supply over -40 to 85 C. A 4-bit g1 word moves the centre
 frequency across 25 to 60 MHz at every corner, and a 4-bit g2 word sets the
-bandwidth independently of it. Each transconductor is a fixed section of 4
+bandwidth without moving the centre frequency. At a fixed g2 word the bandwidth
+falls as the centre frequency rises, because the integrators' phase lag narrows
+it more at higher frequency: from 14.9 MHz at g1 0000 to 12.1 MHz at g1 1111 at
+typical with g2 1000 (tools/response.py, run of 2026-12-25 02:46 UTC,
+runs/response_g1_tt.csv). Each transconductor is a fixed section of 4
 units plus binary groups of 1, 2, 4 and 8 units. A unit that is switched off
 steers its tail current into a complementary dummy pair whose halves feed both
 folding nodes, so the node capacitances, the bias currents and the bias lines
